@@ -1,0 +1,1 @@
+"""Measurement and sizing for the enkfivetsram macro."""
