@@ -1,0 +1,119 @@
+junction: forward source-junction current of one row with its sources at RGND
+
+* supplies and drivers
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vrgnd rgnd_src 0 {rgnd}
+rrgnd rgnd_src rgnd 50
+vsub sub 0 0
+.subckt pindrv IN OUT VDRV VSS
+rsrc IN in1 500
+xp1 mid in1 VDRV VDRV sg13_lv_pmos w=1u l=0.13u
+xn1 mid in1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp2 OUT mid VDRV VDRV sg13_lv_pmos w=2u l=0.13u
+xn2 OUT mid VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends pindrv
+* read phase one from 2 ns, write phase one from 12 ns
+* WLREQ stays low, so the phases follow RD and WR alone and every WL stays low
+vwlreq wlreq_src 0 0
+vseln seln_src 0 pwl(0 {vdd} 1.95n {vdd} 2.05n 0 17.95n 0 18.05n {vdd})
+vrd rd_src 0 pwl(0 0 1.95n 0 2.05n {vdd} 7.95n {vdd} 8.05n 0)
+vwr wr_src 0 pwl(0 0 11.95n 0 12.05n {vdd} 17.95n {vdd} 18.05n 0)
+vwe we_src 0 0
+vsae sae_src 0 0
+vslp slp_src 0 0
+vpre pre_n_src 0 0
+vd d_src 0 {vdd}
+xdrv_wlreq wlreq_src wlreq vdrv 0 pindrv
+xdrv_wr wr_src wr vdrv 0 pindrv
+xdrv_we we_src we vdrv 0 pindrv
+xdrv_rd rd_src rd vdrv 0 pindrv
+xdrv_sae sae_src sae vdrv 0 pindrv
+xdrv_slp slp_src slp vdrv 0 pindrv
+xdrv_pre_n pre_n_src pre_n vdrv 0 pindrv
+xdrv_d d_src d vdrv 0 pindrv
+xdrv_seln seln_src seln vdrv 0 pindrv
+
+* timing, decode and the row's source driver, as in the macro
+xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines
+vwl wl 0 0
+xsrcref slp kick vr slpb k vbn vdx rgx vdxr vdd 0 rgnd srcref
+xreplica vdd 0 0 vdd 0 0 0 0 vr vr vdxr 0 vdd 0 rgnd rowsrc
+xrcell0 vdd 0 vr vr vdd 0 bitcell5t
+xrcell1 vdd 0 vr vr vdd 0 bitcell5t
+xrcell2 vdd 0 vr vr vdd 0 bitcell5t
+xrcell3 vdd 0 vr vr vdd 0 bitcell5t
+xrcell4 vdd 0 vr vr vdd 0 bitcell5t
+xrcell5 vdd 0 vr vr vdd 0 bitcell5t
+xrcell6 vdd 0 vr vr vdd 0 bitcell5t
+xrcell7 vdd 0 vr vr vdd 0 bitcell5t
+xrcell8 vdd 0 vr vr vdd 0 bitcell5t
+xrcell9 vdd 0 vr vr vdd 0 bitcell5t
+xrcell10 vdd 0 vr vr vdd 0 bitcell5t
+xrcell11 vdd 0 vr vr vdd 0 bitcell5t
+xrcell12 vdd 0 vr vr vdd 0 bitcell5t
+xrcell13 vdd 0 vr vr vdd 0 bitcell5t
+xrcell14 vdd 0 vr vr vdd 0 bitcell5t
+xrcell15 vdd 0 vr vr vdd 0 bitcell5t
+xrow seln rph wph slp slpb kick k vbn vl1 vl2 vdx rgx vdd 0 rgnd rowsrc
+
+* 16 columns: cell, precharge and write driver, sense stage
+xcell0 bl0 wl vl1 vl2 vdd sub bitcell5t
+xio0 bl0 pre_n wdrv d vdd 0 colio
+xsense0 bl0 sen q0 vdd 0 sense
+xcell1 bl1 wl vl1 vl2 vdd sub bitcell5t
+xio1 bl1 pre_n wdrv d vdd 0 colio
+xsense1 bl1 sen q1 vdd 0 sense
+xcell2 bl2 wl vl1 vl2 vdd sub bitcell5t
+xio2 bl2 pre_n wdrv d vdd 0 colio
+xsense2 bl2 sen q2 vdd 0 sense
+xcell3 bl3 wl vl1 vl2 vdd sub bitcell5t
+xio3 bl3 pre_n wdrv d vdd 0 colio
+xsense3 bl3 sen q3 vdd 0 sense
+xcell4 bl4 wl vl1 vl2 vdd sub bitcell5t
+xio4 bl4 pre_n wdrv d vdd 0 colio
+xsense4 bl4 sen q4 vdd 0 sense
+xcell5 bl5 wl vl1 vl2 vdd sub bitcell5t
+xio5 bl5 pre_n wdrv d vdd 0 colio
+xsense5 bl5 sen q5 vdd 0 sense
+xcell6 bl6 wl vl1 vl2 vdd sub bitcell5t
+xio6 bl6 pre_n wdrv d vdd 0 colio
+xsense6 bl6 sen q6 vdd 0 sense
+xcell7 bl7 wl vl1 vl2 vdd sub bitcell5t
+xio7 bl7 pre_n wdrv d vdd 0 colio
+xsense7 bl7 sen q7 vdd 0 sense
+xcell8 bl8 wl vl1 vl2 vdd sub bitcell5t
+xio8 bl8 pre_n wdrv d vdd 0 colio
+xsense8 bl8 sen q8 vdd 0 sense
+xcell9 bl9 wl vl1 vl2 vdd sub bitcell5t
+xio9 bl9 pre_n wdrv d vdd 0 colio
+xsense9 bl9 sen q9 vdd 0 sense
+xcell10 bl10 wl vl1 vl2 vdd sub bitcell5t
+xio10 bl10 pre_n wdrv d vdd 0 colio
+xsense10 bl10 sen q10 vdd 0 sense
+xcell11 bl11 wl vl1 vl2 vdd sub bitcell5t
+xio11 bl11 pre_n wdrv d vdd 0 colio
+xsense11 bl11 sen q11 vdd 0 sense
+xcell12 bl12 wl vl1 vl2 vdd sub bitcell5t
+xio12 bl12 pre_n wdrv d vdd 0 colio
+xsense12 bl12 sen q12 vdd 0 sense
+xcell13 bl13 wl vl1 vl2 vdd sub bitcell5t
+xio13 bl13 pre_n wdrv d vdd 0 colio
+xsense13 bl13 sen q13 vdd 0 sense
+xcell14 bl14 wl vl1 vl2 vdd sub bitcell5t
+xio14 bl14 pre_n wdrv d vdd 0 colio
+xsense14 bl14 sen q14 vdd 0 sense
+xcell15 bl15 wl vl1 vl2 vdd sub bitcell5t
+xio15 bl15 pre_n wdrv d vdd 0 colio
+xsense15 bl15 sen q15 vdd 0 sense
+.ic v(xcell0.b)={vdd} v(xcell1.b)={vdd} v(xcell2.b)={vdd} v(xcell3.b)={vdd} v(xcell4.b)={vdd} v(xcell5.b)={vdd} v(xcell6.b)={vdd} v(xcell7.b)={vdd}
+.ic v(xcell8.b)={vdd} v(xcell9.b)={vdd} v(xcell10.b)={vdd} v(xcell11.b)={vdd} v(xcell12.b)={vdd} v(xcell13.b)={vdd} v(xcell14.b)={vdd} v(xcell15.b)={vdd}
+.ic v(xrcell0.a)={vdd} v(xrcell1.b)={vdd} v(xrcell2.a)={vdd} v(xrcell3.b)={vdd} v(xrcell4.a)={vdd} v(xrcell5.b)={vdd} v(xrcell6.a)={vdd} v(xrcell7.b)={vdd} v(xrcell8.a)={vdd} v(xrcell9.b)={vdd} v(xrcell10.a)={vdd} v(xrcell11.b)={vdd} v(xrcell12.a)={vdd} v(xrcell13.b)={vdd} v(xrcell14.a)={vdd} v(xrcell15.b)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 20n 0 50p
+wrdata junction.txt i(vsub) v(vl1) v(vl2) v(rph) v(wph)
+.endc
+.end

@@ -1,0 +1,81 @@
+* start states: the high node of every cell, the low node follows its source
+.ic v(xdut.xslice.xcell0.b)={vdd} v(xdut.xslice.xcell1.b)={vdd} v(xdut.xslice.xcell2.b)={vdd} v(xdut.xslice.xcell3.b)={vdd}
+.ic v(xdut.xslice.xcell4.b)={vdd} v(xdut.xslice.xcell5.b)={vdd} v(xdut.xslice.xcell6.b)={vdd} v(xdut.xslice.xcell7.b)={vdd}
+.ic v(xdut.xslice.xcell8.b)={vdd} v(xdut.xslice.xcell9.b)={vdd} v(xdut.xslice.xcell10.b)={vdd} v(xdut.xslice.xcell11.b)={vdd}
+.ic v(xdut.xslice.xcell12.b)={vdd} v(xdut.xslice.xcell13.b)={vdd} v(xdut.xslice.xcell14.b)={vdd} v(xdut.xslice.xcell15.b)={vdd}
+.ic v(xdut.xcol1.xcell0.b)={vdd} v(xdut.xcol1.xcell1.b)={vdd} v(xdut.xcol1.xcell2.b)={vdd} v(xdut.xcol1.xcell3.b)={vdd}
+.ic v(xdut.xcol1.xcell4.b)={vdd} v(xdut.xcol1.xcell5.b)={vdd} v(xdut.xcol1.xcell6.b)={vdd} v(xdut.xcol1.xcell7.b)={vdd}
+.ic v(xdut.xcol1.xcell8.b)={vdd} v(xdut.xcol1.xcell9.b)={vdd} v(xdut.xcol1.xcell10.b)={vdd} v(xdut.xcol1.xcell11.b)={vdd}
+.ic v(xdut.xcol1.xcell12.b)={vdd} v(xdut.xcol1.xcell13.b)={vdd} v(xdut.xcol1.xcell14.b)={vdd} v(xdut.xcol1.xcell15.b)={vdd}
+.ic v(xdut.xcol2.xcell0.b)={vdd} v(xdut.xcol2.xcell1.b)={vdd} v(xdut.xcol2.xcell2.b)={vdd} v(xdut.xcol2.xcell3.b)={vdd}
+.ic v(xdut.xcol2.xcell4.b)={vdd} v(xdut.xcol2.xcell5.b)={vdd} v(xdut.xcol2.xcell6.b)={vdd} v(xdut.xcol2.xcell7.b)={vdd}
+.ic v(xdut.xcol2.xcell8.b)={vdd} v(xdut.xcol2.xcell9.b)={vdd} v(xdut.xcol2.xcell10.b)={vdd} v(xdut.xcol2.xcell11.b)={vdd}
+.ic v(xdut.xcol2.xcell12.b)={vdd} v(xdut.xcol2.xcell13.b)={vdd} v(xdut.xcol2.xcell14.b)={vdd} v(xdut.xcol2.xcell15.b)={vdd}
+.ic v(xdut.xcol3.xcell0.b)={vdd} v(xdut.xcol3.xcell1.b)={vdd} v(xdut.xcol3.xcell2.b)={vdd} v(xdut.xcol3.xcell3.b)={vdd}
+.ic v(xdut.xcol3.xcell4.b)={vdd} v(xdut.xcol3.xcell5.b)={vdd} v(xdut.xcol3.xcell6.b)={vdd} v(xdut.xcol3.xcell7.b)={vdd}
+.ic v(xdut.xcol3.xcell8.b)={vdd} v(xdut.xcol3.xcell9.b)={vdd} v(xdut.xcol3.xcell10.b)={vdd} v(xdut.xcol3.xcell11.b)={vdd}
+.ic v(xdut.xcol3.xcell12.b)={vdd} v(xdut.xcol3.xcell13.b)={vdd} v(xdut.xcol3.xcell14.b)={vdd} v(xdut.xcol3.xcell15.b)={vdd}
+.ic v(xdut.xcol4.xcell0.b)={vdd} v(xdut.xcol4.xcell1.b)={vdd} v(xdut.xcol4.xcell2.b)={vdd} v(xdut.xcol4.xcell3.b)={vdd}
+.ic v(xdut.xcol4.xcell4.b)={vdd} v(xdut.xcol4.xcell5.b)={vdd} v(xdut.xcol4.xcell6.b)={vdd} v(xdut.xcol4.xcell7.b)={vdd}
+.ic v(xdut.xcol4.xcell8.b)={vdd} v(xdut.xcol4.xcell9.b)={vdd} v(xdut.xcol4.xcell10.b)={vdd} v(xdut.xcol4.xcell11.b)={vdd}
+.ic v(xdut.xcol4.xcell12.b)={vdd} v(xdut.xcol4.xcell13.b)={vdd} v(xdut.xcol4.xcell14.b)={vdd} v(xdut.xcol4.xcell15.b)={vdd}
+.ic v(xdut.xcol5.xcell0.b)={vdd} v(xdut.xcol5.xcell1.b)={vdd} v(xdut.xcol5.xcell2.b)={vdd} v(xdut.xcol5.xcell3.b)={vdd}
+.ic v(xdut.xcol5.xcell4.b)={vdd} v(xdut.xcol5.xcell5.b)={vdd} v(xdut.xcol5.xcell6.b)={vdd} v(xdut.xcol5.xcell7.b)={vdd}
+.ic v(xdut.xcol5.xcell8.b)={vdd} v(xdut.xcol5.xcell9.b)={vdd} v(xdut.xcol5.xcell10.b)={vdd} v(xdut.xcol5.xcell11.b)={vdd}
+.ic v(xdut.xcol5.xcell12.b)={vdd} v(xdut.xcol5.xcell13.b)={vdd} v(xdut.xcol5.xcell14.b)={vdd} v(xdut.xcol5.xcell15.b)={vdd}
+.ic v(xdut.xcol6.xcell0.b)={vdd} v(xdut.xcol6.xcell1.b)={vdd} v(xdut.xcol6.xcell2.b)={vdd} v(xdut.xcol6.xcell3.b)={vdd}
+.ic v(xdut.xcol6.xcell4.b)={vdd} v(xdut.xcol6.xcell5.b)={vdd} v(xdut.xcol6.xcell6.b)={vdd} v(xdut.xcol6.xcell7.b)={vdd}
+.ic v(xdut.xcol6.xcell8.b)={vdd} v(xdut.xcol6.xcell9.b)={vdd} v(xdut.xcol6.xcell10.b)={vdd} v(xdut.xcol6.xcell11.b)={vdd}
+.ic v(xdut.xcol6.xcell12.b)={vdd} v(xdut.xcol6.xcell13.b)={vdd} v(xdut.xcol6.xcell14.b)={vdd} v(xdut.xcol6.xcell15.b)={vdd}
+.ic v(xdut.xcol7.xcell0.b)={vdd} v(xdut.xcol7.xcell1.b)={vdd} v(xdut.xcol7.xcell2.b)={vdd} v(xdut.xcol7.xcell3.b)={vdd}
+.ic v(xdut.xcol7.xcell4.b)={vdd} v(xdut.xcol7.xcell5.b)={vdd} v(xdut.xcol7.xcell6.b)={vdd} v(xdut.xcol7.xcell7.b)={vdd}
+.ic v(xdut.xcol7.xcell8.b)={vdd} v(xdut.xcol7.xcell9.b)={vdd} v(xdut.xcol7.xcell10.b)={vdd} v(xdut.xcol7.xcell11.b)={vdd}
+.ic v(xdut.xcol7.xcell12.b)={vdd} v(xdut.xcol7.xcell13.b)={vdd} v(xdut.xcol7.xcell14.b)={vdd} v(xdut.xcol7.xcell15.b)={vdd}
+.ic v(xdut.xcol8.xcell0.b)={vdd} v(xdut.xcol8.xcell1.b)={vdd} v(xdut.xcol8.xcell2.b)={vdd} v(xdut.xcol8.xcell3.b)={vdd}
+.ic v(xdut.xcol8.xcell4.b)={vdd} v(xdut.xcol8.xcell5.b)={vdd} v(xdut.xcol8.xcell6.b)={vdd} v(xdut.xcol8.xcell7.b)={vdd}
+.ic v(xdut.xcol8.xcell8.b)={vdd} v(xdut.xcol8.xcell9.b)={vdd} v(xdut.xcol8.xcell10.b)={vdd} v(xdut.xcol8.xcell11.b)={vdd}
+.ic v(xdut.xcol8.xcell12.b)={vdd} v(xdut.xcol8.xcell13.b)={vdd} v(xdut.xcol8.xcell14.b)={vdd} v(xdut.xcol8.xcell15.b)={vdd}
+.ic v(xdut.xcol9.xcell0.b)={vdd} v(xdut.xcol9.xcell1.b)={vdd} v(xdut.xcol9.xcell2.b)={vdd} v(xdut.xcol9.xcell3.b)={vdd}
+.ic v(xdut.xcol9.xcell4.b)={vdd} v(xdut.xcol9.xcell5.b)={vdd} v(xdut.xcol9.xcell6.b)={vdd} v(xdut.xcol9.xcell7.b)={vdd}
+.ic v(xdut.xcol9.xcell8.b)={vdd} v(xdut.xcol9.xcell9.b)={vdd} v(xdut.xcol9.xcell10.b)={vdd} v(xdut.xcol9.xcell11.b)={vdd}
+.ic v(xdut.xcol9.xcell12.b)={vdd} v(xdut.xcol9.xcell13.b)={vdd} v(xdut.xcol9.xcell14.b)={vdd} v(xdut.xcol9.xcell15.b)={vdd}
+.ic v(xdut.xcol10.xcell0.b)={vdd} v(xdut.xcol10.xcell1.b)={vdd} v(xdut.xcol10.xcell2.b)={vdd} v(xdut.xcol10.xcell3.b)={vdd}
+.ic v(xdut.xcol10.xcell4.b)={vdd} v(xdut.xcol10.xcell5.b)={vdd} v(xdut.xcol10.xcell6.b)={vdd} v(xdut.xcol10.xcell7.b)={vdd}
+.ic v(xdut.xcol10.xcell8.b)={vdd} v(xdut.xcol10.xcell9.b)={vdd} v(xdut.xcol10.xcell10.b)={vdd} v(xdut.xcol10.xcell11.b)={vdd}
+.ic v(xdut.xcol10.xcell12.b)={vdd} v(xdut.xcol10.xcell13.b)={vdd} v(xdut.xcol10.xcell14.b)={vdd} v(xdut.xcol10.xcell15.b)={vdd}
+.ic v(xdut.xcol11.xcell0.b)={vdd} v(xdut.xcol11.xcell1.b)={vdd} v(xdut.xcol11.xcell2.b)={vdd} v(xdut.xcol11.xcell3.b)={vdd}
+.ic v(xdut.xcol11.xcell4.b)={vdd} v(xdut.xcol11.xcell5.b)={vdd} v(xdut.xcol11.xcell6.b)={vdd} v(xdut.xcol11.xcell7.b)={vdd}
+.ic v(xdut.xcol11.xcell8.b)={vdd} v(xdut.xcol11.xcell9.b)={vdd} v(xdut.xcol11.xcell10.b)={vdd} v(xdut.xcol11.xcell11.b)={vdd}
+.ic v(xdut.xcol11.xcell12.b)={vdd} v(xdut.xcol11.xcell13.b)={vdd} v(xdut.xcol11.xcell14.b)={vdd} v(xdut.xcol11.xcell15.b)={vdd}
+.ic v(xdut.xcol12.xcell0.b)={vdd} v(xdut.xcol12.xcell1.b)={vdd} v(xdut.xcol12.xcell2.b)={vdd} v(xdut.xcol12.xcell3.b)={vdd}
+.ic v(xdut.xcol12.xcell4.b)={vdd} v(xdut.xcol12.xcell5.b)={vdd} v(xdut.xcol12.xcell6.b)={vdd} v(xdut.xcol12.xcell7.b)={vdd}
+.ic v(xdut.xcol12.xcell8.b)={vdd} v(xdut.xcol12.xcell9.b)={vdd} v(xdut.xcol12.xcell10.b)={vdd} v(xdut.xcol12.xcell11.b)={vdd}
+.ic v(xdut.xcol12.xcell12.b)={vdd} v(xdut.xcol12.xcell13.b)={vdd} v(xdut.xcol12.xcell14.b)={vdd} v(xdut.xcol12.xcell15.b)={vdd}
+.ic v(xdut.xcol13.xcell0.b)={vdd} v(xdut.xcol13.xcell1.b)={vdd} v(xdut.xcol13.xcell2.b)={vdd} v(xdut.xcol13.xcell3.b)={vdd}
+.ic v(xdut.xcol13.xcell4.b)={vdd} v(xdut.xcol13.xcell5.b)={vdd} v(xdut.xcol13.xcell6.b)={vdd} v(xdut.xcol13.xcell7.b)={vdd}
+.ic v(xdut.xcol13.xcell8.b)={vdd} v(xdut.xcol13.xcell9.b)={vdd} v(xdut.xcol13.xcell10.b)={vdd} v(xdut.xcol13.xcell11.b)={vdd}
+.ic v(xdut.xcol13.xcell12.b)={vdd} v(xdut.xcol13.xcell13.b)={vdd} v(xdut.xcol13.xcell14.b)={vdd} v(xdut.xcol13.xcell15.b)={vdd}
+.ic v(xdut.xcol14.xcell0.b)={vdd} v(xdut.xcol14.xcell1.b)={vdd} v(xdut.xcol14.xcell2.b)={vdd} v(xdut.xcol14.xcell3.b)={vdd}
+.ic v(xdut.xcol14.xcell4.b)={vdd} v(xdut.xcol14.xcell5.b)={vdd} v(xdut.xcol14.xcell6.b)={vdd} v(xdut.xcol14.xcell7.b)={vdd}
+.ic v(xdut.xcol14.xcell8.b)={vdd} v(xdut.xcol14.xcell9.b)={vdd} v(xdut.xcol14.xcell10.b)={vdd} v(xdut.xcol14.xcell11.b)={vdd}
+.ic v(xdut.xcol14.xcell12.b)={vdd} v(xdut.xcol14.xcell13.b)={vdd} v(xdut.xcol14.xcell14.b)={vdd} v(xdut.xcol14.xcell15.b)={vdd}
+.ic v(xdut.xcol15.xcell0.b)={vdd} v(xdut.xcol15.xcell1.b)={vdd} v(xdut.xcol15.xcell2.b)={vdd} v(xdut.xcol15.xcell3.b)={vdd}
+.ic v(xdut.xcol15.xcell4.b)={vdd} v(xdut.xcol15.xcell5.b)={vdd} v(xdut.xcol15.xcell6.b)={vdd} v(xdut.xcol15.xcell7.b)={vdd}
+.ic v(xdut.xcol15.xcell8.b)={vdd} v(xdut.xcol15.xcell9.b)={vdd} v(xdut.xcol15.xcell10.b)={vdd} v(xdut.xcol15.xcell11.b)={vdd}
+.ic v(xdut.xcol15.xcell12.b)={vdd} v(xdut.xcol15.xcell13.b)={vdd} v(xdut.xcol15.xcell14.b)={vdd} v(xdut.xcol15.xcell15.b)={vdd}
+.ic v(xdut.xrcell0.b)={vdd}
+.ic v(xdut.xrcell1.a)={vdd}
+.ic v(xdut.xrcell2.b)={vdd}
+.ic v(xdut.xrcell3.a)={vdd}
+.ic v(xdut.xrcell4.b)={vdd}
+.ic v(xdut.xrcell5.a)={vdd}
+.ic v(xdut.xrcell6.b)={vdd}
+.ic v(xdut.xrcell7.a)={vdd}
+.ic v(xdut.xrcell8.b)={vdd}
+.ic v(xdut.xrcell9.a)={vdd}
+.ic v(xdut.xrcell10.b)={vdd}
+.ic v(xdut.xrcell11.a)={vdd}
+.ic v(xdut.xrcell12.b)={vdd}
+.ic v(xdut.xrcell13.a)={vdd}
+.ic v(xdut.xrcell14.b)={vdd}
+.ic v(xdut.xrcell15.a)={vdd}

@@ -1,0 +1,157 @@
+read_snm: phase-two read butterfly of one cell, its row driver and 15 neighbours storing 0
+
+* supplies and drivers
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vrgnd rgnd_src 0 {rgnd}
+rrgnd rgnd_src rgnd 50
+.subckt pindrv IN OUT VDRV VSS
+rsrc IN in1 500
+xp1 mid in1 VDRV VDRV sg13_lv_pmos w=1u l=0.13u
+xn1 mid in1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp2 OUT mid VDRV VDRV sg13_lv_pmos w=2u l=0.13u
+xn2 OUT mid VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends pindrv
+vwlreq wlreq_src 0 {vdd}
+vrd rd_src 0 0
+vwr wr_src 0 0
+vwe we_src 0 0
+vsae sae_src 0 0
+vslp slp_src 0 0
+vpre pre_n_src 0 0
+vd d_src 0 0
+xdrv_wlreq wlreq_src wlreq vdrv 0 pindrv
+xdrv_wr wr_src wr vdrv 0 pindrv
+xdrv_we we_src we vdrv 0 pindrv
+xdrv_rd rd_src rd vdrv 0 pindrv
+xdrv_sae sae_src sae vdrv 0 pindrv
+xdrv_slp slp_src slp vdrv 0 pindrv
+xdrv_pre_n pre_n_src pre_n vdrv 0 pindrv
+xdrv_d d_src d vdrv 0 pindrv
+
+* timing, decode and the row's source driver, as in the macro
+xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines
+xwl vdd vdd wlen seln wl vdd 0 wldrv
+xsrcref slp kick vr slpb k vbn vdx rgx vdxr vdd 0 rgnd srcref
+xreplica vdd 0 0 vdd 0 0 0 0 vr vr vdxr 0 vdd 0 rgnd rowsrc
+xrcell0 vdd 0 vr vr vdd 0 bitcell5t
+xrcell1 vdd 0 vr vr vdd 0 bitcell5t
+xrcell2 vdd 0 vr vr vdd 0 bitcell5t
+xrcell3 vdd 0 vr vr vdd 0 bitcell5t
+xrcell4 vdd 0 vr vr vdd 0 bitcell5t
+xrcell5 vdd 0 vr vr vdd 0 bitcell5t
+xrcell6 vdd 0 vr vr vdd 0 bitcell5t
+xrcell7 vdd 0 vr vr vdd 0 bitcell5t
+xrcell8 vdd 0 vr vr vdd 0 bitcell5t
+xrcell9 vdd 0 vr vr vdd 0 bitcell5t
+xrcell10 vdd 0 vr vr vdd 0 bitcell5t
+xrcell11 vdd 0 vr vr vdd 0 bitcell5t
+xrcell12 vdd 0 vr vr vdd 0 bitcell5t
+xrcell13 vdd 0 vr vr vdd 0 bitcell5t
+xrcell14 vdd 0 vr vr vdd 0 bitcell5t
+xrcell15 vdd 0 vr vr vdd 0 bitcell5t
+xrow seln rph wph slp slpb kick k vbn vl1 vl2 vdx rgx vdd 0 rgnd rowsrc
+
+* 16 columns: cell, precharge and write driver, sense stage
+xcell0 bl0 wl vl1 vl2 vdd 0 bitcell5t
+xio0 bl0 pre_n wdrv d vdd 0 colio
+xsense0 bl0 sen q0 vdd 0 sense
+xcell1 bl1 wl vl1 vl2 vdd 0 bitcell5t
+xio1 bl1 pre_n wdrv d vdd 0 colio
+xsense1 bl1 sen q1 vdd 0 sense
+xcell2 bl2 wl vl1 vl2 vdd 0 bitcell5t
+xio2 bl2 pre_n wdrv d vdd 0 colio
+xsense2 bl2 sen q2 vdd 0 sense
+xcell3 bl3 wl vl1 vl2 vdd 0 bitcell5t
+xio3 bl3 pre_n wdrv d vdd 0 colio
+xsense3 bl3 sen q3 vdd 0 sense
+xcell4 bl4 wl vl1 vl2 vdd 0 bitcell5t
+xio4 bl4 pre_n wdrv d vdd 0 colio
+xsense4 bl4 sen q4 vdd 0 sense
+xcell5 bl5 wl vl1 vl2 vdd 0 bitcell5t
+xio5 bl5 pre_n wdrv d vdd 0 colio
+xsense5 bl5 sen q5 vdd 0 sense
+xcell6 bl6 wl vl1 vl2 vdd 0 bitcell5t
+xio6 bl6 pre_n wdrv d vdd 0 colio
+xsense6 bl6 sen q6 vdd 0 sense
+xcell7 bl7 wl vl1 vl2 vdd 0 bitcell5t
+xio7 bl7 pre_n wdrv d vdd 0 colio
+xsense7 bl7 sen q7 vdd 0 sense
+xcell8 bl8 wl vl1 vl2 vdd 0 bitcell5t
+xio8 bl8 pre_n wdrv d vdd 0 colio
+xsense8 bl8 sen q8 vdd 0 sense
+xcell9 bl9 wl vl1 vl2 vdd 0 bitcell5t
+xio9 bl9 pre_n wdrv d vdd 0 colio
+xsense9 bl9 sen q9 vdd 0 sense
+xcell10 bl10 wl vl1 vl2 vdd 0 bitcell5t
+xio10 bl10 pre_n wdrv d vdd 0 colio
+xsense10 bl10 sen q10 vdd 0 sense
+xcell11 bl11 wl vl1 vl2 vdd 0 bitcell5t
+xio11 bl11 pre_n wdrv d vdd 0 colio
+xsense11 bl11 sen q11 vdd 0 sense
+xcell12 bl12 wl vl1 vl2 vdd 0 bitcell5t
+xio12 bl12 pre_n wdrv d vdd 0 colio
+xsense12 bl12 sen q12 vdd 0 sense
+xcell13 bl13 wl vl1 vl2 vdd 0 bitcell5t
+xio13 bl13 pre_n wdrv d vdd 0 colio
+xsense13 bl13 sen q13 vdd 0 sense
+xcell14 bl14 wl vl1 vl2 vdd 0 bitcell5t
+xio14 bl14 pre_n wdrv d vdd 0 colio
+xsense14 bl14 sen q14 vdd 0 sense
+xcell15 bl15 wl vl1 vl2 vdd 0 bitcell5t
+xio15 bl15 pre_n wdrv d vdd 0 colio
+xsense15 bl15 sen q15 vdd 0 sense
+
+* neighbours hold 0: their high node is held where their own PMOS holds it
+rn1 xcell1.b vdd 1
+rn2 xcell2.b vdd 1
+rn3 xcell3.b vdd 1
+rn4 xcell4.b vdd 1
+rn5 xcell5.b vdd 1
+rn6 xcell6.b vdd 1
+rn7 xcell7.b vdd 1
+rn8 xcell8.b vdd 1
+rn9 xcell9.b vdd 1
+rn10 xcell10.b vdd 1
+rn11 xcell11.b vdd 1
+rn12 xcell12.b vdd 1
+rn13 xcell13.b vdd 1
+rn14 xcell14.b vdd 1
+rn15 xcell15.b vdd 1
+rrh0 xrcell0.a vdd 1
+rrh1 xrcell1.b vdd 1
+rrh2 xrcell2.a vdd 1
+rrh3 xrcell3.b vdd 1
+rrh4 xrcell4.a vdd 1
+rrh5 xrcell5.b vdd 1
+rrh6 xrcell6.a vdd 1
+rrh7 xrcell7.b vdd 1
+rrh8 xrcell8.a vdd 1
+rrh9 xrcell9.b vdd 1
+rrh10 xrcell10.a vdd 1
+rrh11 xrcell11.b vdd 1
+rrh12 xrcell12.a vdd 1
+rrh13 xrcell13.b vdd 1
+rrh14 xrcell14.a vdd 1
+rrh15 xrcell15.b vdd 1
+
+* cell 0: A forced for the B-side curve, then B forced for the A-side curve
+vfa fa 0 0
+rfa xcell0.a fa 1
+vfb fb 0 0
+rfb xcell0.b fb 1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+set vddval = "$&supply"
+dc vfa 0 $vddval 0.002
+wrdata read_snm_b.txt v(xcell0.b) v(vl1)
+alter rfa resistance=1e12
+alter rfb resistance=1
+dc vfb 0 $vddval 0.002
+wrdata read_snm_a.txt v(xcell0.a) v(vl1)
+.endc
+.end

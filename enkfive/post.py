@@ -1,0 +1,390 @@
+"""Figures of the macro benches, from the files that their decks write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, stimulus
+from .margins import butterfly_snm, trip_point
+from .waves import MeasureError, read_table, read_wrdata
+
+Q = [f"v(q{i})" for i in range(16)]
+RGND = -0.2
+
+
+# word checks
+
+def bit_errors(t, q, at, expected, vdd, band=0.1):
+    """Wrong bits of Q at time at. A bit within band*vdd of vdd/2 is wrong."""
+    errors = 0
+    for i, signal in enumerate(q):
+        level = measure.value_at(t, signal, at, name=f"q{i}")
+        if abs(level - vdd / 2) <= band * vdd:
+            errors += 1
+        elif (level > vdd / 2) != bool(expected >> i & 1):
+            errors += 1
+    return errors
+
+
+def read_errors(wave, reads, vdd):
+    """Total wrong bits over (time, word) reads."""
+    q = [wave[name] for name in Q]
+    return sum(bit_errors(wave.time, q, at, word, vdd) for at, word in reads)
+
+
+def settle_time(t, q, expected, vdd, start, end):
+    """Time after start at which every Q bit is on its expected side of vdd/2 and stays there to end."""
+    if end <= start:
+        raise MeasureError(f"settle window ends at {end:g} before {start:g}")
+    latest = start
+    for i, signal in enumerate(q):
+        want_high = bool(expected >> i & 1)
+        if (measure.value_at(t, signal, end, name=f"q{i}") > vdd / 2) != want_high:
+            raise MeasureError(f"q{i} is still wrong at {end:g}")
+        edge = "rise" if want_high else "fall"
+        times = measure.crossings(t, signal, vdd / 2, "either", name=f"q{i}")
+        times = times[(times > start) & (times <= end)]
+        if times.size:
+            latest = max(latest, float(times[-1]))
+        elif (measure.value_at(t, signal, start, name=f"q{i}") > vdd / 2) != want_high:
+            raise MeasureError(f"q{i}: no {edge} after {start:g}")
+    return latest - start
+
+
+def supply_power(t, i_vdd, i_rgnd, vdd, t0, t1, rgnd=RGND):
+    """Mean VDD power plus |RGND| times the magnitude of the mean RGND current, in W.
+
+    Source currents are ngspice's, positive into the source's plus node, so a supply
+    that delivers current reads negative.
+    """
+    p_vdd = -vdd * measure.average(t, i_vdd, t0, t1, name="i(vdd)")
+    p_rgnd = abs(rgnd) * abs(measure.average(t, i_rgnd, t0, t1, name="i(vrgnd)"))
+    return p_vdd + p_rgnd
+
+
+def pulses(t, v, level):
+    """(rise, fall) times of every complete high pulse of v."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    out = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            out.append((float(rise), float(later[0])))
+    return out
+
+
+def clamp_level(sweep, current):
+    """Source level where the forced current of a standby row crosses zero."""
+    times = measure.crossings(sweep, current, 0.0, "either", name="clamp current")
+    if times.size != 1:
+        raise MeasureError(f"clamp current crosses zero {times.size} times, expected once")
+    return float(times[0])
+
+
+def deviation(levels, clamp):
+    """Largest |level - clamp| in V and in % of the clamp."""
+    if clamp <= 0:
+        raise MeasureError(f"clamp {clamp:g} V is not positive")
+    worst = max(abs(level - clamp) for level in levels)
+    return worst, 100 * worst / clamp
+
+
+def per_bit(currents, shares=(), bits=16):
+    """(sum of |own currents| + sum of |shared currents| / 16) / bits."""
+    total = sum(abs(i) for i in currents) + sum(abs(i) for i in shares) / 16
+    return total / bits
+
+
+# bench scripts
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def _ns(seconds):
+    return seconds * 1e9
+
+
+def _print(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def _expect(name):
+    return stimulus.read_expect(Path("benches/stim") / f"{name}.expect")
+
+
+def _edges(cycles):
+    return [edge * 1e-9 for edge in stimulus.schedule(cycles)]
+
+
+def rw():
+    vdd = _vdd()
+    rows = [0, 15, 5, 10]
+    names = Q + ["i(vdd)", "i(vrgnd)", "v(xdut.wph)"] + [f"v(xdut.wl{r})" for r in rows] + \
+        [f"v(xdut.vl1_{r})" for r in rows]
+    wave = read_wrdata(_folder() / "rw.txt", names)
+    t = wave.time
+    cycles = stimulus.rw_cycles()
+    edges = _edges(cycles)
+
+    _print("errors", read_errors(wave, _expect("rw"), vdd))
+
+    # access cycles only
+    period = stimulus.PERIOD_NS * 1e-9
+    first = next(i for i, c in enumerate(cycles) if c.kind != "idle")
+    last = max(i for i, c in enumerate(cycles) if c.kind != "idle")
+    power = supply_power(t, wave["i(vdd)"], wave["i(vrgnd)"], vdd, edges[first], edges[last] + period)
+    _print("power_uw", power * 1e6)
+
+    # lowest VL1 of the written row in write phase one, WL rise to WPH fall
+    lowest = math.inf
+    phases = pulses(t, wave["v(xdut.wph)"], vdd / 2)
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "write":
+            continue
+        inside = [p for p in phases if edges[index] <= p[0] < edges[index] + period]
+        if len(inside) != 1:
+            raise MeasureError(f"write cycle {index}: {len(inside)} WPH pulses")
+        start, stop = inside[0]
+        wl = measure.cross(t, wave[f"v(xdut.wl{cycle.addr})"], vdd / 2, "rise", after=edges[index],
+                           name=f"wl{cycle.addr}")
+        if wl >= stop:
+            raise MeasureError(f"write cycle {index}: WL rises after phase one ends")
+        _, low = measure.extreme(t, wave[f"v(xdut.vl1_{cycle.addr})"], wl, stop, "min")
+        lowest = min(lowest, low)
+    _print("vl1_w1_min_v", lowest)
+
+
+def retention():
+    vdd = _vdd()
+    wave = read_wrdata(_folder() / "retention.txt", Q)
+    _print("errors", read_errors(wave, _expect("retention"), vdd))
+
+
+def access():
+    vdd = _vdd()
+    names = Q + ["v(xdut.wlen)", "v(xdut.rph)", "v(xdut.wl15)", "v(xdut.vl1_15)", "v(rgnd)"]
+    wave = read_wrdata(_folder() / "access.txt", names)
+    t = wave.time
+    cycles = stimulus.access_cycles()
+    edges = _edges(cycles)
+    period = stimulus.PERIOD_NS * 1e-9
+    _print("errors", read_errors(wave, _expect("access"), vdd))
+
+    # cycle 4 reads 0x0000 after 0xFFFF, cycle 5 reads 0xFFFF after 0x0000
+    times = {}
+    for index, edge in ((4, "fall"), (5, "rise")):
+        wlen = measure.cross(t, wave["v(xdut.wlen)"], vdd / 2, "rise", after=edges[index],
+                             before=edges[index] + period, name="wlen")
+        worst_bit = max(measure.cross(t, wave[name], vdd / 2, edge, after=wlen,
+                                      before=edges[index] + period, name=name) - wlen for name in Q)
+        times[edge] = worst_bit
+    _print("read0_ns", _ns(times["fall"]))
+    _print("read1_ns", _ns(times["rise"]))
+    _print("access_ns", _ns(max(times.values())))
+
+    # row 15 reading 0x0000: VL1 from WL rise to the end of phase one, and in phase two
+    index = 4
+    wl = measure.cross(t, wave["v(xdut.wl15)"], vdd / 2, "rise", after=edges[index], name="wl15")
+    wl_fall = measure.cross(t, wave["v(xdut.wl15)"], vdd / 2, "fall", after=wl, name="wl15")
+    rph_fall = measure.cross(t, wave["v(xdut.rph)"], vdd / 2, "fall", after=edges[index], name="rph")
+    _, phase_one = measure.extreme(t, wave["v(xdut.vl1_15)"], wl, rph_fall, "max")
+    _, phase_two = measure.extreme(t, wave["v(xdut.vl1_15)"], rph_fall, wl_fall, "max")
+    _print("vl1_p1_peak_mv", 1e3 * phase_one)
+    _print("vl1_p2_peak_mv", 1e3 * phase_two)
+
+    # RGND rise over the read cycles
+    _, top = measure.extreme(t, wave["v(rgnd)"], edges[3], edges[6], "max")
+    _print("rgnd_peak_mv", 1e3 * (top - RGND))
+
+
+def standby():
+    vdd = _vdd()
+    folder = _folder()
+    table = read_table(folder / "standby_dc.txt", ["i(vclamp)"])
+    clamp = clamp_level(table.sweep, table["i(vclamp)"])
+    _print("clamp_mv", 1e3 * clamp)
+
+    sources = [f"v(xdut.vl{k}_{r})" for r in range(16) for k in (1, 2)]
+    names = Q + ["v(xdut.kick)", "v(xdut.wlen)", "v(xdut.vr)"] + sources + ["v(xdut.wl3)", "v(xdut.wl12)"]
+    wave = read_wrdata(folder / "standby.txt", names)
+    t = wave.time
+    cycles = stimulus.standby_cycles()
+    edges = _edges(cycles)
+    period = stimulus.PERIOD_NS * 1e-9
+
+    # entries at cycles 3 and 6
+    worst_mv, worst_pct = 0.0, 0.0
+    for label, index in (("entry", 3), ("entry2", 6)):
+        at = edges[index] + 20e-9
+        levels = [measure.value_at(t, wave[name], at, name=name) for name in sources]
+        dev, pct = deviation(levels, clamp)
+        _print(f"{label}_dev_mv", 1e3 * dev)
+        _print(f"{label}_dev_pct", pct)
+        worst_mv, worst_pct = max(worst_mv, 1e3 * dev), max(worst_pct, pct)
+    _print("entry_dev_mv", worst_mv)
+    _print("entry_dev_pct", worst_pct)
+    _print("vr_mv", 1e3 * measure.value_at(t, wave["v(xdut.vr)"], edges[3], name="vr"))
+
+    # kick: one pulse per entry, never with WLEN
+    kicks = pulses(t, wave["v(xdut.kick)"], vdd / 2)
+    if len(kicks) != 2:
+        raise MeasureError(f"{len(kicks)} kick pulses, expected 2")
+    _print("kick_ns", _ns(min(fall - rise for rise, fall in kicks)))
+    overlap = 0.0
+    for start, stop in pulses(t, wave["v(xdut.wlen)"], vdd / 2):
+        for rise, fall in kicks:
+            overlap += max(0.0, min(stop, fall) - max(start, rise))
+    _print("kick_wlen_overlap_ns", _ns(overlap))
+
+    # masked access in the entry cycle: no wordline, old data kept
+    _, wl_top = measure.extreme(t, wave["v(xdut.wl3)"], edges[3], edges[4] - 1e-9, "max")
+    _print("entry_wl_max_v", wl_top)
+    _print("errors", read_errors(wave, _expect("standby"), vdd))
+    q = [wave[name] for name in Q]
+    _print("masked_write_errors", bit_errors(t, q, edges[6] - 0.5e-9, 0x0F0F, vdd))
+
+    # exit reads: exit edge to the first correct Q
+    exits = []
+    for index, word in ((4, 0xF0F0), (7, 0x0F0F)):
+        exits.append(settle_time(t, q, word, vdd, edges[index], edges[index] + period - 0.5e-9))
+    _print("exit_read_ns", _ns(max(exits)))
+
+
+def powerup():
+    vdd = _vdd()
+    folder = _folder()
+    table = read_table(folder / "powerup_dc.txt", ["i(vclamp)"])
+    clamp = clamp_level(table.sweep, table["i(vclamp)"])
+    wordlines = [f"v(xdut.wl{r})" for r in range(16)]
+    sources = [f"v(xdut.vl{k}_{r})" for r in range(16) for k in (1, 2)]
+    wave = read_wrdata(folder / "powerup.txt", Q + ["v(xdut.vr)"] + wordlines + sources)
+    t = wave.time
+
+    # at rest just before the reset is released
+    at = (stimulus.POWERUP_RESET_NS - 10.0) * 1e-9
+    faults = sum(measure.value_at(t, wave[name], at, name=name) > 0.1 * vdd for name in wordlines)
+    faults += sum(abs(measure.value_at(t, wave[name], at, name=name)) > 0.05 for name in sources)
+    _print("faults", faults)
+
+    # first standby entry after the ramp
+    edges = [e * 1e-9 for e in stimulus.schedule(stimulus.powerup_cycles(), first=stimulus.POWERUP_FIRST_NS)]
+    entry = edges[2] + 20e-9
+    levels = [measure.value_at(t, wave[name], entry, name=name) for name in sources]
+    dev, pct = deviation(levels, clamp)
+    _print("clamp_mv", 1e3 * clamp)
+    _print("vr_mv", 1e3 * measure.value_at(t, wave["v(xdut.vr)"], edges[2], name="vr"))
+    _print("entry_dev_mv", 1e3 * dev)
+    _print("entry_dev_pct", pct)
+    _print("errors", read_errors(wave, _expect("powerup"), vdd))
+
+
+def leakage():
+    vdd = _vdd()
+    cells = [f"v(xslice.xcell{r}.{n})" for r in range(16) for n in "ab"]
+    currents = ["i(vdds)", "i(vrgs)", "i(vddq)", "i(vrgq)", "i(vddr)", "i(vrgr)", "i(vddx)"]
+    wave = read_wrdata(_folder() / "leakage.txt", currents + ["v(vl1_0)", "v(vl2_0)", "v(vl1_8)", "v(vr)"] + cells)
+    t = wave.time
+    t1 = t[-1]
+    t0 = t1 - 100e-9
+    mean = {name: measure.average(t, wave[name], t0, t1, name=name) for name in currents}
+
+    # every slice cell must still hold its state
+    for r in range(16):
+        a = measure.value_at(t, wave[f"v(xslice.xcell{r}.a)"], t1)
+        b = measure.value_at(t, wave[f"v(xslice.xcell{r}.b)"], t1)
+        if abs(a - b) < 0.5 * vdd:
+            raise MeasureError(f"slice cell {r} lost its state: A {a:.3f} V, B {b:.3f} V")
+    for name in currents:
+        _print(name.replace("i(v", "i_").rstrip(")") + "_pa", abs(mean[name]) * 1e12)
+    _print("vl1_mv", 1e3 * measure.value_at(t, wave["v(vl1_0)"], t1))
+    _print("vl2_mv", 1e3 * measure.value_at(t, wave["v(vl2_0)"], t1))
+    _print("vl1_row8_mv", 1e3 * measure.value_at(t, wave["v(vl1_8)"], t1))
+    _print("vr_mv", 1e3 * measure.value_at(t, wave["v(vr)"], t1))
+    figure = per_bit([mean["i(vdds)"], mean["i(vrgs)"]], [mean["i(vddq)"], mean["i(vrgq)"]])
+    _print("leak_pa_per_bit", figure * 1e12)
+
+
+def write_margin():
+    vdd = _vdd()
+    folder = _folder()
+    held = read_wrdata(folder / "write_margin_held.txt", ["v(xcell0.a)", "v(wph)", "v(wlen)", "v(wl)"])
+    t = held.time
+    wlen = measure.cross(t, held["v(wlen)"], vdd / 2, "rise", name="wlen")
+    end = measure.cross(t, held["v(wph)"], vdd / 2, "fall", after=wlen, name="wph")
+    level = measure.value_at(t, held["v(xcell0.a)"], end, name="a")
+
+    trip_table = read_table(folder / "write_margin_trip.txt", ["v(xcell0.b)"])
+    trip = trip_point(trip_table.sweep, trip_table["v(xcell0.b)"])
+    _print("t_w1_ns", _ns(end - wlen))
+    _print("a_end_mv", 1e3 * level)
+    _print("trip_mv", 1e3 * trip)
+    _print("margin_mv", 1e3 * (level - trip))
+
+    # opposite node free: every cell must end at 1
+    names = [f"v(xcell{c}.{n})" for c in range(16) for n in "ab"]
+    free = read_wrdata(folder / "write_margin_free.txt", names)
+    at = free.time[-1]
+    failures = sum(measure.value_at(free.time, free[f"v(xcell{c}.a)"], at) <
+                   measure.value_at(free.time, free[f"v(xcell{c}.b)"], at) + 0.5 * vdd for c in range(16))
+    _print("flip_failures", failures)
+
+
+def read_snm():
+    folder = _folder()
+    b_side = read_table(folder / "read_snm_b.txt", ["v(xcell0.b)", "v(vl1)"])
+    a_side = read_table(folder / "read_snm_a.txt", ["v(xcell0.a)", "v(vl1)"])
+    snm, lobe_a, lobe_b = butterfly_snm(b_side.sweep, b_side["v(xcell0.b)"], a_side.sweep, a_side["v(xcell0.a)"])
+    _print("snm_mv", 1e3 * snm)
+    _print("lobe_a_mv", 1e3 * lobe_a)
+    _print("lobe_b_mv", 1e3 * lobe_b)
+    _print("vl1_mv", 1e3 * float(np.max(b_side["v(vl1)"])))
+
+
+def junction():
+    vdd = _vdd()
+    wave = read_wrdata(_folder() / "junction.txt", ["i(vsub)", "v(vl1)", "v(vl2)", "v(rph)", "v(wph)"])
+    t = wave.time
+    worst = 0.0
+    for name, phase in (("read", "v(rph)"), ("write", "v(wph)")):
+        rise, fall = pulses(t, wave[phase], vdd / 2)[0]
+        # the second half of the phase, after the source has settled at RGND
+        current = measure.average(t, wave["i(vsub)"], (rise + fall) / 2, fall, name="i(vsub)")
+        _print(f"{name}_fwd_ua", abs(current) * 1e6)
+        worst = max(worst, abs(current))
+    _print("row_fwd_ua", worst * 1e6)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    benches = {"rw": rw, "retention": retention, "access": access, "standby": standby, "powerup": powerup,
+               "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "junction": junction}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m enkfive.post {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[0]]()
+    except MeasureError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from enkfive import post
+from enkfive.waves import MeasureError
+
+VDD = 1.2
+
+
+def step(t, at, rising, vdd=VDD, edge=50e-12):
+    ramp = np.clip((t - at) / edge, 0, 1)
+    return vdd * (ramp if rising else 1 - ramp)
+
+
+def test_bit_errors_counts_wrong_and_undecided_bits():
+    t = np.linspace(0, 10e-9, 101)
+    q = [np.full_like(t, VDD), np.zeros_like(t), np.full_like(t, 0.6), np.zeros_like(t)]
+    # expected 0b0011: bit 1 wrong, bit 2 undecided
+    assert post.bit_errors(t, q, 5e-9, 0b0011, VDD) == 2
+    assert post.bit_errors(t, q, 5e-9, 0b0001, VDD) == 1
+
+
+def test_settle_time_takes_the_last_bit():
+    t = np.linspace(0, 20e-9, 2001)
+    q = [step(t, 3e-9, False), step(t, 5e-9, False), np.full_like(t, VDD)]
+    assert post.settle_time(t, q, 0b100, VDD, 1e-9, 19e-9) == pytest.approx(4e-9 + 25e-12, abs=20e-12)
+    # both orders of the slow bit
+    q = [step(t, 5e-9, False), step(t, 3e-9, False), np.full_like(t, VDD)]
+    assert post.settle_time(t, q, 0b100, VDD, 1e-9, 19e-9) == pytest.approx(4e-9 + 25e-12, abs=20e-12)
+
+
+def test_settle_time_fails_when_a_bit_ends_wrong():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError):
+        post.settle_time(t, [np.zeros_like(t)], 0b1, VDD, 1e-9, 19e-9)
+
+
+def test_supply_power_signs():
+    t = np.linspace(0, 1e-6, 11)
+    i_vdd = np.full_like(t, -100e-6)     # VDD delivers 100 uA
+    i_rgnd = np.full_like(t, 50e-6)      # RGND sinks 50 uA
+    assert post.supply_power(t, i_vdd, i_rgnd, VDD, 0, 1e-6) == pytest.approx(120e-6 + 10e-6)
+    assert post.supply_power(t, i_vdd, -i_rgnd, VDD, 0, 1e-6) == pytest.approx(130e-6)
+
+
+def test_pulses_and_clamp():
+    t = np.linspace(0, 10e-9, 1001)
+    v = step(t, 2e-9, True) - step(t, 5e-9, True)
+    (rise, fall), = post.pulses(t, v, VDD / 2)
+    assert fall - rise == pytest.approx(3e-9, abs=20e-12)
+    sweep = np.linspace(0, 0.7, 141)
+    assert post.clamp_level(sweep, 1e-9 * (0.3 - sweep)) == pytest.approx(0.3, abs=1e-6)
+    with pytest.raises(MeasureError):
+        post.clamp_level(sweep, 1e-9 + 0 * sweep)
+
+
+def test_deviation_takes_the_worst_side():
+    assert post.deviation([0.30, 0.33, 0.29], 0.30)[1] == pytest.approx(10.0)
+    assert post.deviation([0.27, 0.31], 0.30)[0] == pytest.approx(0.03)
+    with pytest.raises(MeasureError):
+        post.deviation([0.1], 0.0)
+
+
+def test_per_bit_adds_the_shared_sixteenth():
+    assert post.per_bit([-3.2e-9, 1.6e-9], [-16e-9]) == pytest.approx((4.8e-9 + 1e-9) / 16)
+
+
+def test_missing_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["rw"]) == 1
+    assert post.main(["nobench"]) == 2
+
+
+def test_garbled_wave_fails(tmp_path, monkeypatch):
+    (tmp_path / "retention.txt").write_text("time v(q0)\n0 1.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["retention"]) == 1
