@@ -1,0 +1,72 @@
+# enkfivetsram
+
+enkfivetsram is a 16-word by 16-bit retention SRAM macro for IHP SG13G2, built from 1.2 V sg13_lv devices. Each bit is a five-transistor cell on a single bitline, whose two pull-down sources VL1 and VL2 are driven per row. The same row driver gives read assist (VL1 at RGND, -0.2 V, in read phase one), write assist (VL1 at VDD and VL2 at RGND in write phase one) and a clamped standby level near a diode drop above ground. A whole word is read or written at once, so there is no column multiplexer and no half-selected cell. A synthesised cycle controller sequences every access from the clock.
+
+```
+            CLK RST_N CEN WEN SLEEP A[3:0] D[15:0]
+                              |
+                         +----------+   PRE_N WLREQ RD WR WE SAE SLP
+                         | sram_ctrl|-------------------------------+
+                         +----------+   AR[3:0]   DR[15:0]          |
+                              |            |          |        +----------+
+                         +---------+       |          |        |delaylines| WLEN RPH WPH WDRV SEN KICK
+                         | predec x2|      |          |        +----------+
+                         +---------+       |          |             |
+                              |            |          |             |
+   +--------+  SEL_N  +-------+   WL  +-------------------------------------+
+   | rowsrc |<--------| wldrv |------>|  16 x 16 bitcell5t                   |
+   |  x16   |==VL1,VL2=========+=====>|  (column 0 and row 0 driver: colslice)|
+   +--------+                         +-------------------------------------+
+       |  srcref (shared switches,          | BL x16
+       |  kick follower, replica row)  +-----------+    +-------+
+       |                               | colio x16 |    | sense |--> Q[15:0]
+   RGND -- rgnddecap                   +-----------+    |  x16  |
+                                                        +-------+
+```
+
+## Results
+
+Figures from the schematic (no block is drawn yet), with the controller as kit transistors. Each names the `signoff sim` run that made it, `signoff sim signoff/enkfivetsram.toml BENCH --corner CORNER`. The whole sign-off at every corner is what CI runs, and signoff/pending lists what is not met.
+
+| Row | Limit | Value | Corner | From | Run |
+|---|---|---|---|---|---|
+| Write and read back (rw.errors) | 0 bits | 0 | tt | schematic | rw |
+| Active power at 50 MHz (rw.power_uw) | 150 uW | 104 uW | tt | schematic | rw |
+| Read access, WLEN to Q (access.access_ns) | 4 ns | 0.98 ns | tt | schematic | access |
+| Standby exit to first correct read (standby.exit_read_ns) | 10 ns | 2.3 ns | tt | schematic | standby |
+| Standby entry, distance from the clamp (standby.entry_dev_pct) | 10 % | see signoff/pending | tt | schematic | standby |
+| Write-1 margin, one sample (write_margin.margin_mv) | 50 mV | 379 mV | tt | schematic | write_margin --samples 0 |
+| Phase-two read SNM, one sample (read_snm.snm_mv) | 50 mV | 215 mV | tt | schematic | read_snm --samples 0 |
+| Standby leakage per bit (leakage.leak_pa_per_bit) | 400 pA | 4130 pA | ff_hot | schematic | leakage |
+| Power-up faults (powerup.faults) | 0 | 0 | tt | schematic | powerup |
+| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.13 uA | tt | schematic | junction |
+
+No model figure exists yet. The real-number model, the drawn column slice and the controller's own bench are not built.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool of this workplace, on the PATH. It runs every bench of `signoff/enkfivetsram.toml` at the specification's corners and holds each figure to the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+## Set-up
+
+The kit is found under `$PDK_ROOT` (default /opt/pdk), and ngspice, xschem, yosys and signoff must be installed. On a fresh machine, this builds every view (leaf netlists from xschem, the controller from yosys) and runs the macro at tt:
+
+    make macro
+
+and this passes the tests of the measurement code:
+
+    make test
+
+Both make a Python environment in build/venv first. `make r4` runs the cell leakage sweep at ff_hot, and `bash .ci/run` is the whole CI.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| xschem | leaf cells: bitcell5t, colio, sense, rowsrc, srcref, predec, wldrv, delaylines, rgnddecap |
+| spice | assemblies: column, colslice, enkfivetsram |
+| rtl | sram_ctrl and its synthesis script |
+| benches | ngspice testbenches and their stimulus (benches/stim is written by `make stimulus`) |
+| enkfive | Python measurement, sizing, stimulus and netlist code |
+| signoff | configuration, locked limits and the pending list |
+| doc | design review table and design notes |
