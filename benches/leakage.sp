@@ -383,5 +383,6 @@ set wr_singlescale
 set wr_vecnames
 tran 100p 2u 0 20n
 wrdata leakage.txt i(vdds) i(vrgs) i(vddq) i(vrgq) i(vddr) i(vrgr) i(vddx) v(vl1_0) v(vl2_0) v(vl1_8) v(vr) v(xslice.xcell0.a) v(xslice.xcell0.b) v(xslice.xcell1.a) v(xslice.xcell1.b) v(xslice.xcell2.a) v(xslice.xcell2.b) v(xslice.xcell3.a) v(xslice.xcell3.b) v(xslice.xcell4.a) v(xslice.xcell4.b) v(xslice.xcell5.a) v(xslice.xcell5.b) v(xslice.xcell6.a) v(xslice.xcell6.b) v(xslice.xcell7.a) v(xslice.xcell7.b) v(xslice.xcell8.a) v(xslice.xcell8.b) v(xslice.xcell9.a) v(xslice.xcell9.b) v(xslice.xcell10.a) v(xslice.xcell10.b) v(xslice.xcell11.a) v(xslice.xcell11.b) v(xslice.xcell12.a) v(xslice.xcell12.b) v(xslice.xcell13.a) v(xslice.xcell13.b) v(xslice.xcell14.a) v(xslice.xcell14.b) v(xslice.xcell15.a) v(xslice.xcell15.b)
+rusage time
 .endc
 .end

@@ -52,55 +52,56 @@ xrcell14 vdd 0 vr vr vdd 0 bitcell5t
 xrcell15 vdd 0 vr vr vdd 0 bitcell5t
 xrow seln rph wph slp slpb kick k vbn vl1 vl2 vdx rgx vdd 0 rgnd rowsrc
 
-* 16 columns: cell, precharge and write driver, sense stage
+* 16 columns: cell, precharge and write driver. The idle sense stage is only its
+* 1.1 fF of bitline load here, which saves a third of the devices of each sample.
 xcell0 bl0 wl vl1 vl2 vdd 0 bitcell5t
 xio0 bl0 pre_n wdrv d vdd 0 colio
-xsense0 bl0 sen q0 vdd 0 sense
+xcsense0 bl0 0 cparasitic c=1.1f
 xcell1 bl1 wl vl1 vl2 vdd 0 bitcell5t
 xio1 bl1 pre_n wdrv d vdd 0 colio
-xsense1 bl1 sen q1 vdd 0 sense
+xcsense1 bl1 0 cparasitic c=1.1f
 xcell2 bl2 wl vl1 vl2 vdd 0 bitcell5t
 xio2 bl2 pre_n wdrv d vdd 0 colio
-xsense2 bl2 sen q2 vdd 0 sense
+xcsense2 bl2 0 cparasitic c=1.1f
 xcell3 bl3 wl vl1 vl2 vdd 0 bitcell5t
 xio3 bl3 pre_n wdrv d vdd 0 colio
-xsense3 bl3 sen q3 vdd 0 sense
+xcsense3 bl3 0 cparasitic c=1.1f
 xcell4 bl4 wl vl1 vl2 vdd 0 bitcell5t
 xio4 bl4 pre_n wdrv d vdd 0 colio
-xsense4 bl4 sen q4 vdd 0 sense
+xcsense4 bl4 0 cparasitic c=1.1f
 xcell5 bl5 wl vl1 vl2 vdd 0 bitcell5t
 xio5 bl5 pre_n wdrv d vdd 0 colio
-xsense5 bl5 sen q5 vdd 0 sense
+xcsense5 bl5 0 cparasitic c=1.1f
 xcell6 bl6 wl vl1 vl2 vdd 0 bitcell5t
 xio6 bl6 pre_n wdrv d vdd 0 colio
-xsense6 bl6 sen q6 vdd 0 sense
+xcsense6 bl6 0 cparasitic c=1.1f
 xcell7 bl7 wl vl1 vl2 vdd 0 bitcell5t
 xio7 bl7 pre_n wdrv d vdd 0 colio
-xsense7 bl7 sen q7 vdd 0 sense
+xcsense7 bl7 0 cparasitic c=1.1f
 xcell8 bl8 wl vl1 vl2 vdd 0 bitcell5t
 xio8 bl8 pre_n wdrv d vdd 0 colio
-xsense8 bl8 sen q8 vdd 0 sense
+xcsense8 bl8 0 cparasitic c=1.1f
 xcell9 bl9 wl vl1 vl2 vdd 0 bitcell5t
 xio9 bl9 pre_n wdrv d vdd 0 colio
-xsense9 bl9 sen q9 vdd 0 sense
+xcsense9 bl9 0 cparasitic c=1.1f
 xcell10 bl10 wl vl1 vl2 vdd 0 bitcell5t
 xio10 bl10 pre_n wdrv d vdd 0 colio
-xsense10 bl10 sen q10 vdd 0 sense
+xcsense10 bl10 0 cparasitic c=1.1f
 xcell11 bl11 wl vl1 vl2 vdd 0 bitcell5t
 xio11 bl11 pre_n wdrv d vdd 0 colio
-xsense11 bl11 sen q11 vdd 0 sense
+xcsense11 bl11 0 cparasitic c=1.1f
 xcell12 bl12 wl vl1 vl2 vdd 0 bitcell5t
 xio12 bl12 pre_n wdrv d vdd 0 colio
-xsense12 bl12 sen q12 vdd 0 sense
+xcsense12 bl12 0 cparasitic c=1.1f
 xcell13 bl13 wl vl1 vl2 vdd 0 bitcell5t
 xio13 bl13 pre_n wdrv d vdd 0 colio
-xsense13 bl13 sen q13 vdd 0 sense
+xcsense13 bl13 0 cparasitic c=1.1f
 xcell14 bl14 wl vl1 vl2 vdd 0 bitcell5t
 xio14 bl14 pre_n wdrv d vdd 0 colio
-xsense14 bl14 sen q14 vdd 0 sense
+xcsense14 bl14 0 cparasitic c=1.1f
 xcell15 bl15 wl vl1 vl2 vdd 0 bitcell5t
 xio15 bl15 pre_n wdrv d vdd 0 colio
-xsense15 bl15 sen q15 vdd 0 sense
+xcsense15 bl15 0 cparasitic c=1.1f
 
 * neighbours hold 0: their high node is held where their own PMOS holds it
 rn1 xcell1.b vdd 1
@@ -144,14 +145,14 @@ rfb xcell0.b fb 1e12
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set vddval = "$&supply"
-dc vfa 0 $vddval 0.002
+dc vfa 0 $vddval 0.005
 wrdata read_snm_b.txt v(xcell0.b) v(vl1)
 alter rfa resistance=1e12
 alter rfb resistance=1
-dc vfb 0 $vddval 0.002
+dc vfb 0 $vddval 0.005
 wrdata read_snm_a.txt v(xcell0.a) v(vl1)
+rusage time
 .endc
 .end

@@ -152,7 +152,7 @@ def rw():
     power = supply_power(t, wave["i(vdd)"], wave["i(vrgnd)"], vdd, edges[first], edges[last] + period)
     _print("power_uw", power * 1e6)
 
-    # lowest VL1 of the written row in write phase one, WL rise to WPH fall
+    # lowest VL1 of the written row in write phase one, from WL at 90% (access on) to WPH fall
     lowest = math.inf
     phases = pulses(t, wave["v(xdut.wph)"], vdd / 2)
     for index, cycle in enumerate(cycles):
@@ -162,7 +162,7 @@ def rw():
         if len(inside) != 1:
             raise MeasureError(f"write cycle {index}: {len(inside)} WPH pulses")
         start, stop = inside[0]
-        wl = measure.cross(t, wave[f"v(xdut.wl{cycle.addr})"], vdd / 2, "rise", after=edges[index],
+        wl = measure.cross(t, wave[f"v(xdut.wl{cycle.addr})"], 0.9 * vdd, "rise", after=edges[index],
                            name=f"wl{cycle.addr}")
         if wl >= stop:
             raise MeasureError(f"write cycle {index}: WL rises after phase one ends")

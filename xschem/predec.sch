@@ -5,32 +5,37 @@ V {}
 S {}
 E {}
 T {2-to-4 predecoder, active-high outputs} 40 -560 0 0 0.3 0.3 {}
+T {input inverters} 200 -450 0 0 0.25 0.25 {}
 T {input inverter, drives two NAND2 inputs} 300 -380 0 0 0.15 0.15 {}
 T {input inverter} 300 -270 0 0 0.15 0.15 {}
 T {input inverter, drives two NAND2 inputs} 720 -380 0 0 0.15 0.15 {}
 T {input inverter} 720 -270 0 0 0.15 0.15 {}
+T {P0 decode} 1040 -450 0 0 0.25 0.25 {}
 T {NAND2 pull-up, one on is enough} 1140 -380 0 0 0.15 0.15 {}
 T {NAND2 pull-up} 1140 -270 0 0 0.15 0.15 {}
-T {two in series, 2x the inverter width} 1140 -160 0 0 0.15 0.15 {}
-T {two in series, 2x the inverter width} 1140 -50 0 0 0.15 0.15 {}
+T {two in series, drives the output inverter} 1140 -160 0 0 0.15 0.15 {}
+T {two in series, drives the output inverter} 1140 -50 0 0 0.15 0.15 {}
 T {L=0.2 quarters the off current, three of four off in standby} 1140 60 0 0 0.15 0.15 {}
 T {drives 4 NAND3 inputs and 10 fF of wire} 1140 170 0 0 0.15 0.15 {}
+T {P1 decode} 1460 -450 0 0 0.25 0.25 {}
 T {NAND2 pull-up, one on is enough} 1560 -380 0 0 0.15 0.15 {}
 T {NAND2 pull-up} 1560 -270 0 0 0.15 0.15 {}
-T {two in series, 2x the inverter width} 1560 -160 0 0 0.15 0.15 {}
-T {two in series, 2x the inverter width} 1560 -50 0 0 0.15 0.15 {}
+T {two in series, drives the output inverter} 1560 -160 0 0 0.15 0.15 {}
+T {two in series, drives the output inverter} 1560 -50 0 0 0.15 0.15 {}
 T {L=0.2 quarters the off current, three of four off in standby} 1560 60 0 0 0.15 0.15 {}
 T {drives 4 NAND3 inputs and 10 fF of wire} 1560 170 0 0 0.15 0.15 {}
+T {P2 decode} 1880 -450 0 0 0.25 0.25 {}
 T {NAND2 pull-up, one on is enough} 1980 -380 0 0 0.15 0.15 {}
 T {NAND2 pull-up} 1980 -270 0 0 0.15 0.15 {}
-T {two in series, 2x the inverter width} 1980 -160 0 0 0.15 0.15 {}
-T {two in series, 2x the inverter width} 1980 -50 0 0 0.15 0.15 {}
+T {two in series, drives the output inverter} 1980 -160 0 0 0.15 0.15 {}
+T {two in series, drives the output inverter} 1980 -50 0 0 0.15 0.15 {}
 T {L=0.2 quarters the off current, three of four off in standby} 1980 60 0 0 0.15 0.15 {}
 T {drives 4 NAND3 inputs and 10 fF of wire} 1980 170 0 0 0.15 0.15 {}
+T {P3 decode} 2300 -450 0 0 0.25 0.25 {}
 T {NAND2 pull-up, one on is enough} 2400 -380 0 0 0.15 0.15 {}
 T {NAND2 pull-up} 2400 -270 0 0 0.15 0.15 {}
-T {two in series, 2x the inverter width} 2400 -160 0 0 0.15 0.15 {}
-T {two in series, 2x the inverter width} 2400 -50 0 0 0.15 0.15 {}
+T {two in series, drives the output inverter} 2400 -160 0 0 0.15 0.15 {}
+T {two in series, drives the output inverter} 2400 -50 0 0 0.15 0.15 {}
 T {L=0.2 quarters the off current, three of four off in standby} 2400 60 0 0 0.15 0.15 {}
 T {drives 4 NAND3 inputs and 10 fF of wire} 2400 170 0 0 0.15 0.15 {}
 T {predecode wire to 4 rows} 280 290 0 0 0.15 0.15 {}

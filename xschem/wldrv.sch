@@ -5,17 +5,20 @@ V {}
 S {}
 E {}
 T {Wordline NAND3 and delayed inverter driver} 40 -560 0 0 0.3 0.3 {}
+T {select NAND3} 200 -450 0 0 0.25 0.25 {}
 T {NAND3 pull-up, rise is not critical} 300 -380 0 0 0.15 0.15 {}
 T {NAND3 pull-up} 300 -270 0 0 0.15 0.15 {}
 T {NAND3 pull-up} 300 -160 0 0 0.15 0.15 {}
-T {three in series for a quick SEL_N fall} 300 -50 0 0 0.15 0.15 {}
+T {WLEN arrives last, next to the output} 300 -50 0 0 0.15 0.15 {}
 T {three in series for a quick SEL_N fall} 300 60 0 0 0.15 0.15 {}
 T {three in series for a quick SEL_N fall} 300 170 0 0 0.15 0.15 {}
-T {long and narrow, slow rise sets the WL delay} 720 -380 0 0 0.15 0.15 {}
+T {delay inverters} 620 -450 0 0 0.25 0.25 {}
+T {long and narrow, slow rise delays WL} 720 -380 0 0 0.15 0.15 {}
 T {fast fall, WL falls promptly} 720 -270 0 0 0.15 0.15 {}
 T {fast rise, WL falls promptly} 1140 -380 0 0 0.15 0.15 {}
-T {minimum stack, slow fall into the driver gate} 1140 -270 0 0 0.15 0.15 {}
-T {minimum stack, slow fall into the driver gate} 1140 -160 0 0 0.15 0.15 {}
+T {minimum stack, slow fall into the WL inverter} 1140 -270 0 0 0.15 0.15 {}
+T {minimum stack, slow fall into the WL inverter} 1140 -160 0 0 0.15 0.15 {}
+T {wordline inverter} 1460 -450 0 0 0.25 0.25 {}
 T {WL rise under 150 ps, L=0.2 for standby leakage} 1560 -380 0 0 0.15 0.15 {}
 T {holds WL low, fast fall} 1560 -270 0 0 0.15 0.15 {}
 T {wire to the row source driver} 280 290 0 0 0.15 0.15 {}
@@ -57,7 +60,7 @@ C {lab_pin.sym} 260 150 0 1 {name=l21 lab=select_2}
 C {lab_pin.sym} 220 180 0 0 {name=l22 lab=PA}
 C {lab_pin.sym} 260 180 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 260 210 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -370 0 0 {name=MPD1 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -370 0 0 {name=MPD1 l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -400 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 640 -370 0 0 {name=l26 lab=SEL_N}
 C {lab_pin.sym} 680 -370 0 1 {name=l27 lab=VDD}
