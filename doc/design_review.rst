@@ -21,7 +21,9 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - serious
      - Every bitline stays high in phase one (colio keeps the precharge on while WE is low),
        and data is driven in phase two (WDRV from delaylines).
-     - rw writes 0x0001 over 0x0000 and 0xFFFE over 0xFFFF and prints ``vl1_w1_min_v``.
+     - rw writes 0x0001 over 0x0000 and 0xFFFE over 0xFFFF and prints ``vl1_w1_min_v``, the
+       lowest VL1 from WL at 90% to the end of phase one. It shows VL1 still rising at cold
+       (design note on VL1 in write phase one), with no write error at any corner.
    * - R2
      - Reading 0x0000 lifts VL1 through the hold device before phase one starts.
      - serious

@@ -24,6 +24,28 @@ enkfivetsram is a 16-word by 16-bit retention SRAM macro for IHP SG13G2, built f
                                                         +-------+
 ```
 
+## Blocks
+
+Leaf cells are xschem schematics and the assemblies are SPICE. Besides the blocks of the plan, srcref holds what all rows share: the RGND switch, the write header, the kick follower and its bias. The standby replica is a seventeenth row driver with its own 16 cells, instantiated in the macro top.
+
+| Cell | Ports | Count |
+|---|---|---|
+| bitcell5t | BL WL VL1 VL2 VDD VSS | 256, and 16 in the replica row |
+| colio | BL PRE_N WE D VDD VSS | 16 |
+| sense | BL SAE Q VDD VSS | 16 |
+| rowsrc | SEL_N RPH WPH SLP SLPB KICK K VBN VL1 VL2 VDX RGX VDD VSS RGND | 16, and 1 as the replica |
+| srcref | SLP KICK VR SLPB K VBN VDX RGX VDXR VDD VSS RGND | 1 |
+| predec | A0 A1 P0 P1 P2 P3 VDD VSS | 2 |
+| wldrv | PA PB WLEN SEL_N WL VDD VSS | 16 |
+| delaylines | WLREQ RD WR WE SAE SLP WLEN RPH WPH WDRV SEN KICK VDD VSS | 1 |
+| rgnddecap | RGND VSS | 1 |
+| column | WL0..15 VL1_0..15 VL2_0..15 PRE_N WE D SAE Q VDD VSS | 15 |
+| colslice | WL0..15 VL1_0..15 VL2_0..15 SEL_N0 RPH WPH SLP SLPB KICK K VBN VDX RGX PRE_N WE D SAE Q VDD VSS RGND | 1 |
+| enkfivetsram | CLK RST_N CEN WEN SLEEP A0..3 D0..15 Q0..15 VDD VSS RGND | top |
+| sram_ctrl | CLK RST_N CEN WEN SLEEP A0..3 D0..15 PRE_N WLREQ RD WR WE SAE SLP AR0..3 DR0..15 VDD VSS | 1 |
+
+In the macro, delaylines gates the controller's SAE with WLEN into SEN for the sense latches, and its WDRV drives the WE input of every colio, so that the bitlines stay precharged through write phase one.
+
 ## Results
 
 Figures from the schematic (no block is drawn yet), with the controller as kit transistors. Each names the `signoff sim` run that made it, `signoff sim signoff/enkfivetsram.toml BENCH --corner CORNER`. The whole sign-off at every corner is what CI runs, and signoff/pending lists what is not met.
