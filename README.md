@@ -48,22 +48,24 @@ In the macro, delaylines gates the controller's SAE with WLEN into SEN for the s
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), with the controller as kit transistors. Each names the `signoff sim` run that made it, `signoff sim signoff/enkfivetsram.toml BENCH --corner CORNER`. The whole sign-off at every corner is what CI runs, and signoff/pending lists what is not met.
+Every figure below comes from the schematic (no block is drawn yet), with the controller as kit transistors, from one run of `signoff run signoff/enkfivetsram.toml` in CI (its table is build/signoff/enkfivetsram/spec/table.md). The worst corner is given, or the only corner where the row names one. signoff/pending lists what is not met and why.
 
 | Row | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| Write and read back (rw.errors) | 0 bits | 0 | tt | schematic | rw |
-| Active power at 50 MHz (rw.power_uw) | 150 uW | 104 uW | tt | schematic | rw |
-| Read access, WLEN to Q (access.access_ns) | 4 ns | 0.98 ns | tt | schematic | access |
-| Standby exit to first correct read (standby.exit_read_ns) | 10 ns | 2.3 ns | tt | schematic | standby |
-| Standby entry, distance from the clamp (standby.entry_dev_pct) | 10 % | see signoff/pending | tt | schematic | standby |
-| Write-1 margin, one sample (write_margin.margin_mv) | 50 mV | 379 mV | tt | schematic | write_margin --samples 0 |
-| Phase-two read SNM, one sample (read_snm.snm_mv) | 50 mV | 215 mV | tt | schematic | read_snm --samples 0 |
-| Standby leakage per bit (leakage.leak_pa_per_bit) | 400 pA | 4130 pA | ff_hot | schematic | leakage |
-| Power-up faults (powerup.faults) | 0 | 0 | tt | schematic | powerup |
-| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.13 uA | tt | schematic | junction |
+| Write and read back (rw.errors) | 0 bits | 0 at every corner | all five | schematic | rw |
+| Active power at 50 MHz (rw.power_uw) | 150 uW | 106 uW | tt | schematic | rw |
+| Retention, checkerboard and inverse (retention.errors) | 0 bits | 0 at every corner | all five | schematic | retention |
+| Read access, WLEN to Q (access.access_ns) | 4 ns | 1.39 ns (0.90 ns at tt) | fs_hot | schematic | access |
+| Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 99.6 mV | ss_cold | schematic | write_margin |
+| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 130 mV | ff_hot | schematic | read_snm |
+| Standby leakage per bit (leakage.leak_pa_per_bit) | 400 pA | 4130 pA, not met | ff_hot | schematic | leakage |
+| Standby entry, distance from the clamp (standby.entry_dev_pct) | 10 % | 37 %, not met (1.9 % at tt) | ss_cold | schematic | standby |
+| Standby exit to first correct read (standby.exit_read_ns) | 10 ns | 3.3 ns | ss_cold | schematic | standby |
+| Power-up faults (powerup.faults) | 0 | 0 at every corner | all five | schematic | powerup |
+| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.24 uA at most | all five | schematic | junction |
+| Model agreement, controller bench and flow | | not built | | | |
 
-No model figure exists yet. The real-number model, the drawn column slice and the controller's own bench are not built.
+The project's own rows from the design review are in the same run: the write with the opposite node free ends at 1 in all 200 samples, VL1 stays below 0 V in read phase one at every corner, and a write requested in the standby entry cycle changes nothing. VL1 in read phase two reaches 35 mV at ff_hot against 30 mV, and the first standby entry after the supply ramp lands up to 74 % off the clamp, both open.
 
 ## Sign-off
 
