@@ -9,4 +9,20 @@ Before the long benches we timed a five-cycle run of the whole macro (idle, two 
 | reltol 1e-4, maximum step 200 ps, KLU | 254 | 274 |
 | reltol 1e-3, maximum step 200 ps, KLU | 152 | 182 |
 
-Each figure includes about 60 to 90 s for the operating point, which goes through gmin stepping. Both reads were correct in every run. The benches use the last row (method gear, reltol 1e-3, KLU through the configuration's spice options). From it, a cycle of the whole macro costs about 1 s per ns at tt, so rw (292 ns) takes about 5 minutes and retention (70 cycles and 2 us of standby with the clock stopped, 1 ns maximum step in the holds) about 25 minutes, which is over the plan's 20 minutes for one bench. Each bench's CPU time from the sign-off run is in its run.log under build/signoff.
+Each figure includes about 60 to 90 s for the operating point, which goes through gmin stepping. Both reads were correct in every run. The benches use the last row (method gear, reltol 1e-3, KLU through the configuration's spice options).
+
+The sign-off run in CI then gave these CPU times per run (ngspice's total analysis time, one thread each, 8 runs sharing 8 cores):
+
+| Bench | tt (s) | ss_cold (s) | ff_hot (s) | sf_cold (s) | fs_hot (s) |
+|---|---|---|---|---|---|
+| rw | 465 | 503 | 450 | 488 | 455 |
+| retention | 2790 | 2881 | 2674 | 2678 | 2563 |
+| access | 228 | 247 | 240 | 256 | 241 |
+| standby | 283 | 296 | 279 | 274 | 261 |
+| powerup | 185 | 256 | 176 | 201 | 195 |
+| leakage | | | 25 | | |
+| junction | 6 | 5 | 5 | 5 | 5 |
+
+write_margin takes 16 s per sample on average (24 s at most, 54 minutes for all 200), and read_snm 7 s (13 s at most, 24 minutes). The whole CI run took 55 minutes on 8 cores.
+
+Retention misses the plan's 20 minutes for one bench by a factor of about 2.4. At the rate of rw, its 66 access cycles account for about 35 minutes and the two 1 us holds for about 12, because the maximum step went from 1 ns to 200 ps after the cold corners stopped with a time step too small at RGND. The next step is to give the holds a larger step again and find another cure for the cold stop. This stays on the pending list.
