@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import os
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from enkfive.measure import worst
-from enkfive.waves import MeasureError
+from enkfive.waves import MeasureError, finite as _finite
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "sweeps" / "r4_leakage.sp"
@@ -118,7 +117,7 @@ def parse_output(text):
             raise MeasureError(f"ngspice output line {number}: cell {fields[7]!r} is not a number") from None
         if cell_number not in STATE_OF_CELL:
             raise MeasureError(f"ngspice output line {number}: no cell {cell_number} in the deck")
-        numbers = [_field(value, f"ngspice output line {number}") for value in fields[3:6] + fields[8:]]
+        numbers = [_finite(value, f"ngspice output line {number}") for value in fields[3:6] + fields[8:]]
         cells.append(Cell(plot, sweep, *numbers[:3], cell_number, *numbers[3:]))
     return cells
 
@@ -254,24 +253,6 @@ def main(argv=None):
           "of the worse state, rail = I(VDD) + |I(BL)|")
     print(f"ngspice CPU {cpu:.2f} s, written {args.folder / 'leakage.csv'}")
     return 0
-
-
-def _field(value, label):
-    try:
-        number = float(value)
-    except ValueError:
-        raise MeasureError(f"{label}: {value!r} is not a number") from None
-    return _finite(number, label)
-
-
-def _finite(value, label):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{label}: {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{label}: {value!r} is not finite")
-    return number
 
 
 def _label(cell):

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from enkfive.measure import worst
-from enkfive.waves import MeasureError
+from enkfive.waves import MeasureError, finite as _finite
 
 KIT = "ihp-sg13g2"
 GRID = 0.005
@@ -288,18 +288,6 @@ def _nonnegative(value, label):
     number = _finite(value, label)
     if number < 0:
         raise MeasureError(f"{label}: {number:g} is negative")
-    return number
-
-
-def _finite(value, label):
-    if isinstance(value, bool):
-        raise MeasureError(f"{label}: {value!r} is not a number")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{label}: {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise MeasureError(f"{label}: {value!r} is not finite")
     return number
 
 

@@ -1,5 +1,6 @@
 """Waveforms and sweep tables read from ngspice wrdata files."""
 
+import math
 from collections.abc import Mapping
 from pathlib import Path
 
@@ -8,6 +9,19 @@ import numpy as np
 
 class MeasureError(ValueError):
     pass
+
+
+def finite(value, label):
+    """value as a finite float, or MeasureError naming label."""
+    if isinstance(value, bool):
+        raise MeasureError(f"{label}: {value!r} is not a number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{label}: {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{label}: {value!r} is not finite")
+    return number
 
 
 class _Columns:
