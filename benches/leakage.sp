@@ -18,13 +18,7 @@ vslp slp_src 0 pwl(0 0 5n 0 5.1n {vdd})
 vkick kick_src 0 pwl(0 0 5.2n 0 5.3n {vdd} 15n {vdd} 15.1n 0)
 xdrv_slp slp_src slp vddr 0 pindrv
 xdrv_kick kick_src kick vddr 0 pindrv
-.subckt pindrv IN OUT VDRV VSS
-rsrc IN in1 500
-xp1 mid in1 VDRV VDRV sg13_lv_pmos w=1u l=0.13u
-xn1 mid in1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp2 OUT mid VDRV VDRV sg13_lv_pmos w=2u l=0.13u
-xn2 OUT mid VSS VSS sg13_lv_nmos w=1u l=0.13u
-.ends pindrv
+.include pins.spice
 
 * decoder at rest: WLEN low, so every SEL_N high and every WL low
 xpredec0 0 0 pa0 pa1 pa2 pa3 vddr 0 predec

@@ -5,13 +5,7 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vrgnd rgnd_src 0 {rgnd}
 rrgnd rgnd_src rgnd 50
-.subckt pindrv IN OUT VDRV VSS
-rsrc IN in1 500
-xp1 mid in1 VDRV VDRV sg13_lv_pmos w=1u l=0.13u
-xn1 mid in1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xp2 OUT mid VDRV VDRV sg13_lv_pmos w=2u l=0.13u
-xn2 OUT mid VSS VSS sg13_lv_nmos w=1u l=0.13u
-.ends pindrv
+.include pins.spice
 vwlreq wlreq_src 0 {vdd}
 vrd rd_src 0 0
 vwr wr_src 0 0
