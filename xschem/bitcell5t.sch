@@ -10,7 +10,6 @@ T {N11: 0.30/0.13, cell ratio 1.36 against N13} 300 -300 0 0 0.2 0.2 {}
 T {P12: 0.15/0.5, weak so the trip falls with VL2 at RGND} 740 -440 0 0 0.2 0.2 {}
 T {N12: 0.30/0.13, matches N11} 740 -300 0 0 0.2 0.2 {}
 T {N13: 0.22/0.13, access, write-1 margin against read SNM} 300 -160 0 0 0.2 0.2 {}
-T {wire share of one cell, 2.0 x 2.6 um pitch} 740 -160 0 0 0.2 0.2 {}
 C {iopin.sym} 60 -500 0 0 {name=p1 lab=BL}
 C {ipin.sym} 60 -480 0 0 {name=p2 lab=WL}
 C {iopin.sym} 60 -460 0 0 {name=p3 lab=VL1}
@@ -42,15 +41,3 @@ C {lab_pin.sym} 260 -180 0 1 {name=l17 lab=BL}
 C {lab_pin.sym} 220 -150 0 0 {name=l18 lab=WL}
 C {lab_pin.sym} 260 -150 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 260 -120 0 1 {name=l20 lab=A}
-C {sg13g2_pr/cap_cpara.sym} 740 -100 0 0 {name=CBL model=cparasitic C=0.52f spiceprefix=X}
-C {lab_pin.sym} 740 -130 0 1 {name=l21 lab=BL}
-C {lab_pin.sym} 740 -70 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 820 -100 0 0 {name=CWL model=cparasitic C=0.40f spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 1 {name=l23 lab=WL}
-C {lab_pin.sym} 820 -70 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 -100 0 0 {name=CVL1 model=cparasitic C=0.40f spiceprefix=X}
-C {lab_pin.sym} 900 -130 0 1 {name=l25 lab=VL1}
-C {lab_pin.sym} 900 -70 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 980 -100 0 0 {name=CVL2 model=cparasitic C=0.40f spiceprefix=X}
-C {lab_pin.sym} 980 -130 0 1 {name=l27 lab=VL2}
-C {lab_pin.sym} 980 -70 0 1 {name=l28 lab=VSS}

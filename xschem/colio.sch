@@ -18,7 +18,6 @@ T {N6: 0.15/0.13, minimum, holds PD low for D high} 740 -120 0 0 0.2 0.2 {}
 T {N7: 0.55/0.13, pull-down, BL below 0.1 V in 1 ns at ss_cold} 1180 -120 0 0 0.2 0.2 {}
 T {N8: 0.55/0.13, three in series for standby leakage} 1620 -120 0 0 0.2 0.2 {}
 T {N9: 0.55/0.13, three in series for standby leakage} 300 40 0 0 0.2 0.2 {}
-T {PD wire to the pull-down and MP2 gates} 260 240 0 0 0.2 0.2 {}
 T {PRE_N must stay low through a write, because P1 also carries the pull-up for D high.} 40 420 0 0 0.2 0.2 {}
 C {iopin.sym} 60 -500 0 0 {name=p1 lab=BL}
 C {ipin.sym} 60 -480 0 0 {name=p2 lab=PRE_N}
@@ -91,6 +90,3 @@ C {lab_pin.sym} 260 30 0 1 {name=l49 lab=N5}
 C {lab_pin.sym} 220 60 0 0 {name=l50 lab=PD}
 C {lab_pin.sym} 260 60 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 260 90 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 320 0 0 {name=CPD model=cparasitic C=0.3f spiceprefix=X}
-C {lab_pin.sym} 240 290 0 1 {name=l53 lab=PD}
-C {lab_pin.sym} 240 350 0 1 {name=l54 lab=VSS}

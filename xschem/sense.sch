@@ -30,7 +30,6 @@ T {N14: 0.15/0.13, keeper, three in series for standby} 740 360 0 0 0.2 0.2 {}
 T {N15: 0.15/0.13, keeper, three in series for standby} 1180 360 0 0 0.2 0.2 {}
 T {N16: 0.15/0.13, keeper, three in series for standby} 1620 360 0 0 0.2 0.2 {}
 T {N17: 0.15/0.13, keeper, on while SAE is low} 300 520 0 0 0.2 0.2 {}
-T {X wire to the latch input} 260 720 0 0 0.2 0.2 {}
 C {iopin.sym} 60 -500 0 0 {name=p1 lab=BL}
 C {ipin.sym} 60 -480 0 0 {name=p2 lab=SAE}
 C {opin.sym} 60 -460 0 0 {name=p3 lab=Q}
@@ -161,6 +160,3 @@ C {lab_pin.sym} 260 510 0 1 {name=l97 lab=N10}
 C {lab_pin.sym} 220 540 0 0 {name=l98 lab=SAE_N}
 C {lab_pin.sym} 260 540 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 260 570 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 800 0 0 {name=CX model=cparasitic C=0.3f spiceprefix=X}
-C {lab_pin.sym} 240 770 0 1 {name=l101 lab=X}
-C {lab_pin.sym} 240 830 0 1 {name=l102 lab=VSS}
