@@ -193,7 +193,62 @@ proc bitcell_check {} {
     save bitcell5t
 }
 
+# array: a tap strip, 16 bitcells and a tap strip, turned upright, from y0 up.
+# Returns the top of the array.
+proc cellarray {y0} {
+    global cell
+    set x [expr {$cell(width)}]
+    set tap [getcell celltap 270 child 0 0 parent ${x}um ${y0}um]
+    set y [expr {$y0 + $cell(tappitch)}]
+    set cells [getcell bitcell 270 child 0 0 parent ${x}um ${y}um]
+    select cell $cells
+    box size $cell(width)um $cell(pitch)um
+    array 1 16
+    set y [expr {$y + 16 * $cell(pitch)}]
+    getcell celltap 270 child 0 0 parent ${x}um ${y}um
+    return [expr {$y + $cell(tappitch)}]
+}
+
+# rails of the array, across x in the upright column
+proc railx {name} {
+    global cell
+    switch $name {
+        BL {set y [expr {$cell(ynl) - 0.05}]}
+        VDD {set y $cell(yp1)}
+        VSS {set y [expr {$cell(ynr) + 0.46}]}
+    }
+    return [expr {$cell(width) - $y}]
+}
+
+# wordline and source lines of row i, at the left end
+proc rowports {y0 i} {
+    global cell
+    set y [expr {$y0 + $cell(tappitch) + $i * $cell(pitch)}]
+    foreach {name offset} {VL1_ 0.605 VL2_ 1.015 WL 1.425} {
+        set yc [expr {$y + $offset}]
+        port $name$i m3 0 [expr {$yc - 0.1}] 0.2 [expr {$yc + 0.1}]
+    }
+}
+
+proc column {} {
+    global cell
+    newcell column
+    box values 0 0 0 0
+    set y0 0
+    set top [cellarray $y0]
+    for {set i 0} {$i < 16} {incr i} {
+        rowports $y0 $i
+    }
+    foreach name {BL VDD VSS} {
+        set x [railx $name]
+        port $name m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [expr {$y0 + 0.2}]
+    }
+    save column
+    gds write column.gds
+}
+
 bitcell
 celltap
 bitcell_check
+column
 quit -noprompt
