@@ -10,7 +10,7 @@ LEAVES := bitcell5t colio sense rowsrc srcref predec wldrv delaylines rgnddecap
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists ctrl stimulus macro test clean r4
+.PHONY: all netlists ctrl stimulus macro test clean r4 layout
 
 all: netlists ctrl
 
@@ -43,6 +43,20 @@ build/ctrl/sram_ctrl.spice: build/ctrl/sram_ctrl.v enkfive/gatenet.py | $(PYTHON
 # the macro at tt, write and read back with its controller
 macro: all | $(PYTHON)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/enkfivetsram.toml rw --corner tt
+
+# column slice layout, drawn by Magic in batch into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/column_schematic.spice
+	cd build/layout && rm -f *.mag *.gds && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/colslice.tcl) </dev/null >magic.log 2>&1 || (tail -5 magic.log; exit 1)
+	! grep -i "error\|must be" build/layout/magic.log
+	test -s build/layout/column.mag
+
+# the column as drawn: its leaves, without the estimated wire loads
+build/layout/column_schematic.spice: spice/column.spice build/xschem/bitcell5t.spice build/xschem/colio.spice build/xschem/sense.spice
+	mkdir -p build/layout
+	(sed '/cparasitic/d; /^\* wire loads/d' spice/column.spice; cat $(filter build/xschem/%,$^)) >$@
 
 # bench stimulus, committed with its generator
 stimulus: | $(PYTHON)

@@ -50,6 +50,129 @@ proc via2 {x y} {
     rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
 }
 
+# periphery helpers
+# Periphery cells are rows of device chains that share their diffusion
+# contacts. Gate pins rise to the channel above a row and diffusion pins drop
+# to the channel below it, on metal2 stubs. Channels hold metal3 tracks, and
+# metal4 carries the rails and the nets that join several channels.
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc chain {type x y devices} {
+    set contacts [list $x]
+    set gates {}
+    foreach device $devices {
+        lassign $device w l
+        set reach [expr {$w < 0.3 ? 0.22 : 0.19}]
+        set xg [snap [expr {$x + $reach + $l / 2.0}]]
+        mos $type $xg $y $w $l
+        lappend gates $xg
+        set x [snap [expr {$xg + $l / 2.0 + $reach}]]
+        lappend contacts $x
+    }
+    return [list $contacts $gates]
+}
+
+proc gateoffset {w} {
+    return [expr {$w < 0.3 ? 0.37 : [snap [expr {$w / 2.0 + 0.22}]]}]
+}
+
+# poly contact above (or below) a gate; returns its y
+proc gate {x y w l {side up} {offset {}}} {
+    if {$offset eq ""} {set offset [gateoffset $w]}
+    set sign [expr {$side eq "up" ? 1 : -1}]
+    set yc [snap [expr {$y + $sign * $offset}]]
+    set half [expr {max($l / 2.0, 0.065)}]
+    rect poly [snap [expr {$x - $half}]] [expr {min($y, $yc)}] [snap [expr {$x + $half}]] [expr {max($y, $yc)}]
+    polycontact $x $yc horz
+    return $yc
+}
+
+# via1 a little past a poly contact, clear of the diffusion pins' metal
+proc gvia {x yc {side up}} {
+    set yv [snap [expr {$side eq "up" ? $yc + 0.23 : $yc - 0.23}]]
+    rect m1 [expr {$x - 0.15}] [expr {min($yc, $yv)}] [expr {$x + 0.15}] [expr {max($yc, $yv)}]
+    via1 $x $yv
+    return $yv
+}
+
+proc gpin {x y w l {side up} {offset {}}} {
+    return [gvia $x [gate $x $y $w $l $side $offset] $side]
+}
+
+# gates of one net joined by a metal1 bar over their contacts; returns its y
+proc gbar {xs y w l {offset {}}} {
+    foreach x $xs {
+        set yc [gate $x $y $w $l up $offset]
+    }
+    bar [lindex $xs 0] [lindex $xs end] $yc
+    return $yc
+}
+
+proc bar {x1 x2 yc} {
+    rect m1 [expr {$x1 - 0.13}] [expr {$yc - 0.08}] [expr {$x2 + 0.13}] [expr {$yc + 0.08}]
+}
+
+# via1 on a diffusion contact, with metal1 enough for the minimum area
+proc dpin {x y {side down}} {
+    via1 $x $y
+    if {$side eq "down"} {
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    } else {
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    }
+    return $y
+}
+
+# an inner node of a chain needs only its metal1 area
+proc node {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+}
+
+# metal2 and metal4 run along y, metal3 along x; pads take their endcaps that way
+proc pad {layer x y} {
+    if {$layer eq "m3"} {
+        rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    } else {
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    }
+}
+
+proc cut {via lower upper x y} {
+    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    pad $lower $x $y
+    pad $upper $x $y
+}
+
+# a metal3 track at y joining pins {pin X YPIN} through metal2 stubs and
+# metal4 lines {line X}; span gives the track's ends where the default
+# (pins plus pads, stretched right to the minimum area) would not fit
+proc track {y pins {span {}}} {
+    set xs {}
+    foreach item $pins {
+        lassign $item kind x from
+        if {$kind eq "pin"} {
+            rect m2 [expr {$x - 0.1}] [expr {min($y, $from) - 0.145}] [expr {$x + 0.1}] [expr {max($y, $from) + 0.145}]
+            cut via2 m2 m3 $x $y
+        } else {
+            cut via3 m3 m4 $x $y
+        }
+        lappend xs $x
+    }
+    if {$span ne ""} {
+        lassign $span x1 x2
+    } else {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.145, $x1 + 0.72)}]
+    }
+    rect m3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
+proc line {x y1 y2} {
+    rect m4 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
 # Start a cell afresh, even where an older .mag lies in the folder
 proc newcell {name} {
     load $name -silent
@@ -230,25 +353,278 @@ proc rowports {y0 i} {
     }
 }
 
+# metal4 lines of the periphery: the array's rails, then the joined nets
+set line(BL) [railx BL]
+set line(VDD) [railx VDD]
+set line(VSS) [railx VSS]
+set line(Q) 0.27
+set line(D) 1.10
+set line(Z) 1.10
+set line(D_N) 1.96
+set line(SAE_N) 1.96
+set line(PD) 2.37
+set line(SAE) 2.37
+set line(WE) 3.55
+set line(X) 3.55
+
+proc rails {height} {
+    global line
+    foreach name {BL VDD VSS} {
+        line $line($name) 0 $height
+    }
+}
+
+# precharge and write driver
+proc colio {} {
+    global line cell
+    newcell colio
+    set height 8.90
+    set r1 6.20
+    set r2 3.51
+    set r3 1.10
+    set bl $line(BL)
+    set vdd $line(VDD)
+    set vss $line(VSS)
+
+    # precharge P1 P2 and the data inverter's P3, then P4 of the data gate
+    chain sg13_lv_pmos 0.32 $r1 {{0.25 0.13} {0.25 0.13} {0.15 0.7}}
+    chain sg13_lv_pmos 3.11 $r1 {{0.15 0.13}}
+    rect nwell -0.14 [expr {$r1 - 0.46}] 4.14 [expr {$r1 + 0.46}]
+    rect nwell [expr {$cell(width) - $cell(yp1) - 0.46}] [expr {$r1 + 0.46}] $vss $height
+    foreach x {0.32 1.46 2.60 3.11 3.68} {dpin $x $r1}
+    node 0.89 $r1
+    set pd1 [gpin 0.605 $r1 0.25 0.13]
+    set pre [gpin 1.175 $r1 0.25 0.13]
+    gate 2.03 $r1 0.15 0.7
+    set yd [gate 3.395 $r1 0.15 0.13]
+    bar 2.03 3.395 $yd
+    set d1 [gvia 2.03 $yd]
+
+    # N1 to N4 of the data inverter, then N6 and N5 of the data gate
+    chain sg13_lv_nmos 0.29 $r2 [lrepeat 6 {0.15 0.13}]
+    foreach x {0.29 2.57 3.14 3.71} {dpin $x $r2}
+    foreach x {0.86 1.43 2.00} {node $x $r2}
+    set d2 [gvia 1.715 [gbar {0.575 1.145 1.715 2.285 2.855} $r2 0.15 0.13]]
+    set dn2 [gpin 3.425 $r2 0.15 0.13]
+
+    # bitline pull-down N7 to N9
+    chain sg13_lv_nmos 0.32 $r3 [lrepeat 3 {0.55 0.13}]
+    dpin 0.32 $r3
+    dpin 1.85 $r3
+    set pd3 [gvia 1.085 [gbar {0.575 1.085 1.595} $r3 0.55 0.13]]
+    tap psd psc 2.80 $r3 0.66 0.16
+    rect m1 1.85 [expr {$r3 - 0.08}] 2.80 [expr {$r3 + 0.08}]
+
+    # channel below N7 to N9
+    track 0.25 [list [list pin 1.85 $r3] [list line $vss]]
+    track 0.66 [list [list pin 0.32 $r3] [list line $bl]] {0.105 0.825}
+
+    # channel between the NMOS rows
+    track 2.26 [list [list pin 1.085 $pd3] [list pin 3.14 $r2] [list line $line(PD)]]
+    track 2.67 [list [list pin 3.71 $r2] [list line $line(WE)]] [list 0 $cell(width)]
+    track 3.08 [list [list pin 0.29 $r2] [list line $line(D_N)]]
+    track 3.08 [list [list pin 2.57 $r2] [list line $vss]]
+
+    # channel between the PMOS row and the NMOS rows
+    track 4.54 [list [list pin 2.60 $r1] [list pin 3.425 $dn2] [list line $line(D_N)]]
+    track 4.95 [list [list pin 1.715 $d2] [list line $line(D)]]
+    track 5.36 [list [list pin 3.68 $r1] [list line $line(WE)]] [list 0 $cell(width)]
+    track 5.77 [list [list pin 0.32 $r1] [list line $bl]] {0.105 0.825}
+    track 5.77 [list [list pin 1.46 $r1] [list line $vdd]] {1.135 1.855}
+    track 5.77 [list [list pin 3.11 $r1] [list line $line(PD)]]
+
+    # channel above the PMOS row
+    track 7.23 [list [list pin 2.03 $d1] [list line $line(D)]]
+    track 7.64 [list [list pin 0.605 $pd1] [list line $line(PD)]]
+    track 8.05 [list [list pin 1.175 $pre]] [list 0 $cell(width)]
+
+    # the array's metal2 rails come down to metal4 here
+    foreach x [list $bl $vdd $vss] {
+        rect m2 [expr {$x - 0.1}] 8.455 [expr {$x + 0.1}] $height
+        cut via2 m2 m3 $x 8.6
+        cut via3 m3 m4 $x 8.6
+        rect m3 [expr {$x - 0.2}] 8.4 [expr {$x + 0.2}] 8.8
+    }
+    rails $height
+    line $line(D) 4.95 7.23
+    line $line(D_N) 3.08 4.54
+    line $line(PD) 2.26 7.64
+    line $line(WE) 2.67 5.36
+    save colio
+    return $height
+}
+
+# sense stage and its latch
+proc sense {} {
+    global line cell
+    newcell sense
+    set height 14.11
+    set p1 12.42
+    set p2 9.73
+    set p3 7.86
+    set n1 5.43
+    set n2 3.15
+    set n3 1.28
+    set bl $line(BL)
+    set vdd $line(VDD)
+    set vss $line(VSS)
+
+    # P8 P7 P6 of the latch's pull-up, then P2 of the enable inverter
+    chain sg13_lv_pmos 0.305 $p1 {{0.15 0.5} {0.15 0.5} {0.15 0.5} {0.15 0.13}}
+    foreach x {0.305 3.125 3.695} {dpin $x $p1}
+    foreach x {1.245 2.185} {node $x $p1}
+    set z1 [gvia 0.775 [gbar {0.775 1.715} $p1 0.15 0.5]]
+    gate 2.655 $p1 0.15 0.5
+    set ysae [gate 3.41 $p1 0.15 0.13]
+    bar 2.655 3.41 $ysae
+    set sae1 [gvia 2.655 $ysae]
+
+    # P4 P3 of the output stage, then P1 of the input inverter
+    chain sg13_lv_pmos 0.305 $p2 {{0.15 0.13} {0.15 0.5} {0.2 0.4}}
+    foreach x {0.305 1.815 2.655} {dpin $x $p2}
+    node 0.875 $p2
+    set x2 [gpin 0.59 $p2 0.15 0.13]
+    set san2 [gpin 1.345 $p2 0.15 0.5]
+    set bl2 [gpin 2.235 $p2 0.2 0.4]
+
+    # P5 of the latch's inverter, and the well tap
+    chain sg13_lv_pmos 0.305 $p3 {{0.15 1.0}}
+    dpin 0.305 $p3
+    dpin 1.745 $p3
+    set q3 [gpin 1.025 $p3 0.15 1.0]
+    tap nsd nsc 2.80 $p3
+    rect m1 1.745 [expr {$p3 - 0.08}] 2.80 [expr {$p3 + 0.08}]
+    rect nwell -0.16 [expr {$p3 - 0.46}] 4.16 [expr {$p1 + 0.46}]
+
+    # N11 to N13 of the latch's inverter, then N10 N9 N8 of the output stage.
+    # The wide N8 to N10 push the gate contacts of the row up.
+    chain sg13_lv_nmos 0.38 $n1 [concat [lrepeat 3 {0.15 0.13}] [lrepeat 3 {0.6 0.13}]]
+    foreach x {0.38 2.09 3.62} {dpin $x $n1}
+    foreach x {0.95 1.52 2.60 3.11} {node $x $n1}
+    set q1 [gvia 0.665 [gbar {0.665 1.235 1.805} $n1 0.15 0.13 0.52]]
+    set sae1n [gvia 2.345 [gbar {2.345 2.855} $n1 0.6 0.13 0.52]]
+    set x1 [gpin 3.365 $n1 0.6 0.13 up 0.52]
+
+    # N14 to N17 of the latch's pull-down, then N3 of the input stage
+    chain sg13_lv_nmos 0.29 $n2 [lrepeat 5 {0.15 0.13}]
+    foreach x {0.29 2.57 3.14} {dpin $x $n2}
+    foreach x {0.86 1.43 2.00} {node $x $n2}
+    set z2 [gvia 1.145 [gbar {0.575 1.145 1.715} $n2 0.15 0.13]]
+    set san2n [gvia 2.855 [gbar {2.285 2.855} $n2 0.15 0.13]]
+
+    # N4 to N7 of the enable inverter, then N2 and N1 of the input stage
+    chain sg13_lv_nmos 0.29 $n3 [lrepeat 6 {0.15 0.13}]
+    foreach x {0.29 2.57} {dpin $x $n3}
+    foreach x {0.86 1.43 2.00} {node $x $n3}
+    set sae3 [gvia 1.145 [gbar {0.575 1.145 1.715 2.285} $n3 0.15 0.13]]
+
+    # N2 is a diode, its gate tied to S in metal1; S then rises straight to N3
+    set ys [gate 2.855 $n3 0.15 0.13]
+    rect m1 2.725 [expr {$ys - 0.08}] 3.22 [expr {$ys + 0.08}]
+    rect m1 3.06 $n3 3.22 $ys
+    set s3 [gvia 3.14 $ys]
+    rect m2 3.04 [expr {$s3 - 0.145}] 3.24 [expr {$n2 + 0.145}]
+
+    # X rises from its contact, since N1's gate takes the bitline below the row
+    rect m1 3.63 $n3 3.79 $s3
+    via1 3.71 $s3
+    set bl3 [gpin 3.425 $n3 0.15 0.13 down]
+
+    # substrate tap, tied to the VSS contact
+    set yt [expr {$n3 - 0.75}]
+    tap psd psc 1.50 $yt 0.66 0.16
+    rect m1 1.50 [expr {$yt - 0.08}] 2.65 [expr {$yt + 0.08}]
+    rect m1 2.49 [expr {$yt - 0.08}] 2.65 [expr {$n3 - 0.2}]
+
+    # channel below N4 to N7
+    track 0.66 [list [list pin 0.29 $n3] [list line $line(SAE_N)]]
+    track 0.66 [list [list pin 2.57 $n3] [list line $vss]]
+    track 0.25 [list [list pin 3.425 $bl3] [list line $bl]]
+
+    # channel between N14 to N17 and N4 to N7
+    track 2.31 [list [list pin 1.145 $sae3] [list line $line(SAE)]]
+    track 2.31 [list [list pin 3.71 $s3] [list line $line(X)]] {3.135 3.855}
+    track 2.72 [list [list pin 0.29 $n2] [list line $line(Q)]]
+    track 2.72 [list [list pin 2.57 $n2] [list line $vss]]
+
+    # channel between N11 to N8 and N14 to N17
+    track 4.18 [list [list pin 0.38 $n1] [list pin 1.145 $z2] [list line $line(Z)]]
+    track 4.18 [list [list pin 2.855 $san2n] [list line $line(SAE_N)]]
+    track 4.59 [list [list pin 2.09 $n1] [list line $vss]]
+    track 5.00 [list [list pin 3.62 $n1] [list line $line(Q)]]
+
+    # channel between P5 and N11 to N8
+    track 6.61 [list [list pin 0.665 $q1] [list line $line(Q)]]
+    track 6.61 [list [list pin 2.345 $sae1n] [list line $line(SAE)]] {1.795 2.515}
+    track 6.61 [list [list pin 3.365 $x1] [list line $line(X)]] {2.975 3.695}
+    track 7.02 [list [list pin 1.745 $p3] [list line $vdd]]
+    track 7.43 [list [list pin 0.305 $p3] [list line $line(Z)]]
+
+    # channel between the P4 row and P5
+    track 8.89 [list [list pin 0.305 $p2] [list pin 1.025 $q3] [list line $line(Q)]]
+    track 9.30 [list [list pin 1.815 $p2] [list line $vdd]]
+    track 9.30 [list [list pin 2.655 $p2] [list line $line(X)]]
+
+    # channel between the P8 row and the P4 row
+    track 10.76 [list [list pin 2.235 $bl2] [list line $bl]]
+    track 11.17 [list [list pin 0.59 $x2] [list line $line(X)]]
+    track 11.58 [list [list pin 3.695 $p1] [list pin 1.345 $san2] [list line $line(SAE_N)]]
+    track 11.99 [list [list pin 0.305 $p1] [list line $line(Q)]]
+    track 11.99 [list [list pin 3.125 $p1] [list line $vdd]]
+
+    # channel above the P8 row
+    track 13.45 [list [list pin 0.775 $z1] [list line $line(Z)]]
+    track 13.86 [list [list pin 2.655 $sae1] [list line $line(SAE)]] [list 0 $cell(width)]
+
+    rails $height
+    line $line(Q) 2.72 11.99
+    line $line(Z) 4.18 13.45
+    line $line(SAE_N) 0.66 11.58
+    line $line(SAE) 2.31 13.86
+    line $line(X) 2.31 11.17
+    save sense
+    return $height
+}
+
+# the column: sense stage, colio and the array, bottom to top.
+# The row 0 source driver will sit at the left of row 0.
 proc column {} {
     global cell
+    set senseheight [sense]
+    set colioheight [colio]
     newcell column
     box values 0 0 0 0
-    set y0 0
+    getcell sense child 0 0 parent 0 0
+    getcell colio child 0 0 parent 0 ${senseheight}um
+    set y0 [expr {$senseheight + $colioheight}]
     set top [cellarray $y0]
     for {set i 0} {$i < 16} {incr i} {
         rowports $y0 $i
     }
-    foreach name {BL VDD VSS} {
+
+    # ports of the periphery, on its metal3 and metal4
+    set yc $senseheight
+    port PRE_N m3 0 [expr {$yc + 7.95}] 0.2 [expr {$yc + 8.15}]
+    port WE m3 0 [expr {$yc + 5.26}] 0.2 [expr {$yc + 5.46}]
+    port D m3 0.955 [expr {$yc + 7.13}] 1.155 [expr {$yc + 7.33}]
+    port SAE m3 0 13.76 0.2 13.96
+    port Q m3 0.125 11.89 0.325 12.09
+    foreach name {VDD VSS} {
         set x [railx $name]
-        port $name m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] [expr {$y0 + 0.2}]
+        port $name m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2
     }
     save column
     gds write column.gds
 }
 
-bitcell
-celltap
-bitcell_check
-column
+# Magic would go on after a failed step, so any error ends the run with a status.
+if {[catch {
+    bitcell
+    celltap
+    bitcell_check
+    column
+} problem]} {
+    puts stderr "colslice.tcl: $problem"
+    exit 1
+}
 quit -noprompt
