@@ -30,7 +30,8 @@ proc tap {diffusion contact x y {width 0.16} {height 0.30}} {
     sg13g2::draw_contact $width $height 0.07 0.05 0.16 $diffusion $contact m1 vert
 }
 
-# The kit's via procedures read the box in internal units.
+# The kit's via procedures read the box in internal units, while its start-up
+# file sets microns.
 proc via {layer x y args} {
     box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     set saved [units]
@@ -59,19 +60,16 @@ proc snap {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
+# Devices narrower than a contact are dogboned, and the generator moves their
+# contacts 0.03 um further from the gate.
 proc chain {type x y devices} {
-    set contacts [list $x]
-    set gates {}
     foreach device $devices {
         lassign $device w l
         set reach [expr {$w < 0.3 ? 0.22 : 0.19}]
         set xg [snap [expr {$x + $reach + $l / 2.0}]]
         mos $type $xg $y $w $l
-        lappend gates $xg
         set x [snap [expr {$xg + $l / 2.0 + $reach}]]
-        lappend contacts $x
     }
-    return [list $contacts $gates]
 }
 
 proc gateoffset {w} {
@@ -122,7 +120,6 @@ proc dpin {x y {side down}} {
     } else {
         rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.2}]
     }
-    return $y
 }
 
 # an inner node of a chain needs only its metal1 area
@@ -191,6 +188,8 @@ proc port {name layer x1 y1 x2 y2} {
 # them, and the column turns it by 90 degrees. Along y it holds four diffusion
 # strips: NL (N11 and the access device N13), P1 (P11), P2 (P12) and NR (N12).
 # N11 and N12 are both drawn source left, drain right.
+# A width of 4.00 keeps the wordline contact 0.18 clear of N12's gate in the
+# next column up.
 set cell(pitch) 1.59
 set cell(width) 4.00
 set cell(ynr) 0.40
@@ -249,7 +248,8 @@ proc bitcell {} {
     rect m1 1.535 [expr {$ynl - 0.205}] 1.835 [expr {$ynl + 0.105}]
     rect m2 0 [expr {$ynl - 0.15}] $pitch [expr {$ynl + 0.05}]
 
-    # wordline and sources on metal3 across the cell
+    # wordline and sources on metal3 across the cell. The VL1 and wordline vias
+    # sit 0.46 past NL to clear the bitline's via.
     set top [expr {$ynl + 0.46}]
     rect m1 0.525 $ynl 0.685 $top
     via1 0.605 $top
@@ -306,7 +306,6 @@ proc bitcell_check {} {
     box values 0 0 0 0
     getcell celltap child 0 0 parent 0 0
     getcell bitcell child 0 0 parent ${cell(tappitch)}um 0
-    set x [expr {$cell(tappitch) + 0.1}]
     port VL1 m3 [expr {$cell(tappitch) + 0.505}] 0 [expr {$cell(tappitch) + 0.705}] 0.2
     port VL2 m3 [expr {$cell(tappitch) + 0.915}] 0 [expr {$cell(tappitch) + 1.115}] 0.2
     port WL m3 [expr {$cell(tappitch) + 1.325}] 0 [expr {$cell(tappitch) + 1.525}] 0.2
@@ -316,12 +315,11 @@ proc bitcell_check {} {
     save bitcell5t
 }
 
-# array: a tap strip, 16 bitcells and a tap strip, turned upright, from y0 up.
-# Returns the top of the array.
+# array: a tap strip, 16 bitcells and a tap strip, turned upright, from y0 up
 proc cellarray {y0} {
     global cell
-    set x [expr {$cell(width)}]
-    set tap [getcell celltap 270 child 0 0 parent ${x}um ${y0}um]
+    set x $cell(width)
+    getcell celltap 270 child 0 0 parent ${x}um ${y0}um
     set y [expr {$y0 + $cell(tappitch)}]
     set cells [getcell bitcell 270 child 0 0 parent ${x}um ${y}um]
     select cell $cells
@@ -329,7 +327,6 @@ proc cellarray {y0} {
     array 1 16
     set y [expr {$y + 16 * $cell(pitch)}]
     getcell celltap 270 child 0 0 parent ${x}um ${y}um
-    return [expr {$y + $cell(tappitch)}]
 }
 
 # rails of the array, across x in the upright column
@@ -586,8 +583,9 @@ proc sense {} {
     return $height
 }
 
-# the column: sense stage, colio and the array, bottom to top.
-# The row 0 source driver will sit at the left of row 0.
+# the column: sense stage, colio and the array, bottom to top. The row 0
+# source driver goes at the left of row 0, where VL1_0 and VL2_0 end on
+# metal3 at x = 0.
 proc column {} {
     global cell
     set senseheight [sense]
@@ -597,7 +595,7 @@ proc column {} {
     getcell sense child 0 0 parent 0 0
     getcell colio child 0 0 parent 0 ${senseheight}um
     set y0 [expr {$senseheight + $colioheight}]
-    set top [cellarray $y0]
+    cellarray $y0
     for {set i 0} {$i < 16} {incr i} {
         rowports $y0 $i
     }
