@@ -44,7 +44,7 @@ proc via1 {x y {orient horz}} {
     via via1 $x $y $orient
 }
 
-# Metal3 here always runs along y, so via2 takes both its endcaps that way.
+# In the bitcell metal3 runs along y, so via2 takes both its endcaps that way.
 proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
