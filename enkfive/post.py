@@ -9,7 +9,7 @@ import numpy as np
 
 from . import measure, stimulus
 from .margins import butterfly_snm, trip_point
-from .waves import MeasureError, read_table, read_wrdata
+from .waves import MeasureError, finite, read_table, read_wrdata
 
 Q = [f"v(q{i})" for i in range(16)]
 RGND = -0.2
@@ -52,6 +52,72 @@ def settle_time(t, q, expected, vdd, start, end):
         elif (measure.value_at(t, signal, start, name=f"q{i}") > vdd / 2) != want_high:
             raise MeasureError(f"q{i}: no {edge} after {start:g}")
     return latest - start
+
+
+def switch_time(t, q, expected, vdd, start, end):
+    """Time after start of the last crossing of vdd/2 by any Q bit, up to end.
+
+    Every bit must cross at least once after start and end on its expected side, so a
+    bit that never changed or a glitch through vdd/2 cannot pass for an early, good time.
+    """
+    if end <= start:
+        raise MeasureError(f"switch window ends at {end:g} before {start:g}")
+    latest = start
+    for i, signal in enumerate(q):
+        want_high = bool(expected >> i & 1)
+        if (measure.value_at(t, signal, end, name=f"q{i}") > vdd / 2) != want_high:
+            raise MeasureError(f"q{i} is still wrong at {end:g}")
+        latest = max(latest, measure.cross(t, signal, vdd / 2, "either", after=start, before=end,
+                                           which="last", name=f"q{i}"))
+    return latest - start
+
+
+def overlap_time(t, gate, wordlines, vdd, t0, t1):
+    """Time in [t0, t1] with the active-low gate below 0.8 vdd while any wordline is above 0.1 vdd.
+
+    The signals are taken as linear between samples, so the answer is exact for them.
+    """
+    if not t0 < t1:
+        raise MeasureError(f"overlap window [{t0:g}, {t1:g}] is empty")
+    if not wordlines:
+        raise MeasureError("overlap: no wordlines given")
+    # every sample and every threshold crossing bounds a piece with one state
+    bounds = [measure.crossings(t, gate, 0.8 * vdd, "either", name="precharge gate")]
+    for i, wl in enumerate(wordlines):
+        bounds.append(measure.crossings(t, wl, 0.1 * vdd, "either", name=f"wordline {i}"))
+    t = np.asarray(t, dtype=float)
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"overlap window [{t0:g}, {t1:g}] reaches outside the data")
+    edges = np.unique(np.concatenate(bounds + [[t0, t1], t]))
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    middle = (edges[:-1] + edges[1:]) / 2
+    on = np.interp(middle, t, np.asarray(gate, dtype=float)) < 0.8 * vdd
+    high = np.zeros(middle.shape, dtype=bool)
+    for wl in wordlines:
+        high |= np.interp(middle, t, np.asarray(wl, dtype=float)) > 0.1 * vdd
+    return float(np.sum(np.diff(edges)[on & high]))
+
+
+def quiet_mean(t, current, sources, t0, t1, max_rate):
+    """Mean of current over [t0, t1], only if every source node moves slower than max_rate.
+
+    A node's movement is its span (highest less lowest) over the window divided by the
+    window's length, in V/s. A capacitance C on a node that drifts adds C times its rate
+    to the mean, so a leakage figure taken while the sources still drift fails here.
+    """
+    max_rate = finite(max_rate, "quiet mean: rate")
+    if max_rate <= 0:
+        raise MeasureError(f"quiet mean: rate {max_rate:g} V/s is not positive")
+    if not isinstance(sources, dict) or not sources:
+        raise MeasureError("quiet mean: sources must map node names to voltages")
+    for name, v in sources.items():
+        _, low = measure.extreme(t, v, t0, t1, "min", name=name)
+        _, high = measure.extreme(t, v, t0, t1, "max", name=name)
+        rate = (high - low) / (t1 - t0)
+        if rate > max_rate:
+            raise MeasureError(f"{name} moves {rate * 1e-3:.4g} mV/us over [{t0:g}, {t1:g}], "
+                               f"more than {max_rate * 1e-3:.4g} mV/us")
+    return measure.average(t, current, t0, t1, name="current")
 
 
 def supply_power(t, i_vdd, i_rgnd, vdd, t0, t1, rgnd=RGND):
@@ -135,7 +201,7 @@ def _edges(cycles):
 
 def rw():
     vdd = _vdd()
-    rows = [0, 15, 5, 10]
+    rows = range(16)
     names = Q + ["i(vdd)", "i(vrgnd)", "v(xdut.wph)"] + [f"v(xdut.wl{r})" for r in rows] + \
         [f"v(xdut.vl1_{r})" for r in rows]
     wave = read_wrdata(_folder() / "rw.txt", names)
@@ -173,45 +239,68 @@ def rw():
 
 def retention():
     vdd = _vdd()
-    wave = read_wrdata(_folder() / "retention.txt", Q)
-    _print("errors", read_errors(wave, _expect("retention"), vdd))
+    errors = 0
+    for part in range(len(stimulus.RETENTION_PATTERNS)):
+        name = stimulus.part_name("retention", part)
+        wave = read_wrdata(_folder() / f"{name}.txt", Q)
+        errors += read_errors(wave, _expect(name), vdd)
+    _print("errors", errors)
 
 
 def access():
     vdd = _vdd()
-    names = Q + ["v(xdut.wlen)", "v(xdut.rph)", "v(xdut.wl15)", "v(xdut.vl1_15)", "v(rgnd)"]
-    wave = read_wrdata(_folder() / "access.txt", names)
-    t = wave.time
-    cycles = stimulus.access_cycles()
-    edges = _edges(cycles)
+    wordlines = [f"v(xdut.wl{r})" for r in range(16)]
+    # the deck names the precharge gate net once, in its let line
+    names = Q + ["v(xdut.wlen)", "v(xdut.rph)", "precharge_gate"] + wordlines + \
+        ["v(xdut.vl1_0)", "v(xdut.vl1_15)", "v(rgnd)"]
     period = stimulus.PERIOD_NS * 1e-9
-    _print("errors", read_errors(wave, _expect("access"), vdd))
+    errors, times, overlap = 0, {}, 0.0
+    phase_one, phase_two, top = -math.inf, -math.inf, -math.inf
+    for part, word in enumerate(stimulus.ACCESS_WORDS):
+        name = stimulus.part_name("access", part)
+        wave = read_wrdata(_folder() / f"{name}.txt", names)
+        t = wave.time
+        q = [wave[n] for n in Q]
+        cycles = stimulus.access_cycles(word)
+        edges = _edges(cycles)
+        errors += read_errors(wave, _expect(name), vdd)
 
-    # cycle 4 reads 0x0000 after 0xFFFF, cycle 5 reads 0xFFFF after 0x0000
-    times = {}
-    for index, edge in ((4, "fall"), (5, "rise")):
-        wlen = measure.cross(t, wave["v(xdut.wlen)"], vdd / 2, "rise", after=edges[index],
-                             before=edges[index] + period, name="wlen")
-        worst_bit = max(measure.cross(t, wave[name], vdd / 2, edge, after=wlen,
-                                      before=edges[index] + period, name=name) - wlen for name in Q)
-        times[edge] = worst_bit
-    _print("read0_ns", _ns(times["fall"]))
-    _print("read1_ns", _ns(times["rise"]))
+        # WLEN rise to the last crossing of the last bit, before Q is sampled
+        for index, row in stimulus.ACCESS_TIMED:
+            wlen = measure.cross(t, wave["v(xdut.wlen)"], vdd / 2, "rise", after=edges[index],
+                                 before=edges[index] + period, name="wlen")
+            label = f"read{1 if word else 0}_{'near' if row == 0 else 'far'}"
+            times[label] = switch_time(t, q, word, vdd, wlen, edges[index] + period - 0.5e-9)
+
+            # rows reading 0x0000: VL1 from WL rise to the end of phase one, and in phase two
+            if word == 0:
+                wl = measure.cross(t, wave[f"v(xdut.wl{row})"], vdd / 2, "rise", after=edges[index], name=f"wl{row}")
+                wl_fall = measure.cross(t, wave[f"v(xdut.wl{row})"], vdd / 2, "fall", after=wl, name=f"wl{row}")
+                rph_fall = measure.cross(t, wave["v(xdut.rph)"], vdd / 2, "fall", after=edges[index], name="rph")
+                vl1 = wave[f"v(xdut.vl1_{row})"]
+                phase_one = max(phase_one, measure.extreme(t, vl1, wl, rph_fall, "max")[1])
+                phase_two = max(phase_two, measure.extreme(t, vl1, rph_fall, wl_fall, "max")[1])
+
+        # RGND rise and precharge overlap over every read cycle
+        for index, cycle in enumerate(cycles):
+            if cycle.kind != "read":
+                continue
+            end = edges[index] + period
+            top = max(top, measure.extreme(t, wave["v(rgnd)"], edges[index], end, "max")[1])
+            # writes drive 1 through the precharge devices, so only reads count
+            overlap = max(overlap, overlap_time(t, wave["precharge_gate"], [wave[n] for n in wordlines],
+                                               vdd, edges[index], end))
+
+    _print("errors", errors)
+    for label, value in times.items():
+        _print(f"{label}_ns", _ns(value))
+    _print("read0_ns", _ns(max(times["read0_near"], times["read0_far"])))
+    _print("read1_ns", _ns(max(times["read1_near"], times["read1_far"])))
     _print("access_ns", _ns(max(times.values())))
-
-    # row 15 reading 0x0000: VL1 from WL rise to the end of phase one, and in phase two
-    index = 4
-    wl = measure.cross(t, wave["v(xdut.wl15)"], vdd / 2, "rise", after=edges[index], name="wl15")
-    wl_fall = measure.cross(t, wave["v(xdut.wl15)"], vdd / 2, "fall", after=wl, name="wl15")
-    rph_fall = measure.cross(t, wave["v(xdut.rph)"], vdd / 2, "fall", after=edges[index], name="rph")
-    _, phase_one = measure.extreme(t, wave["v(xdut.vl1_15)"], wl, rph_fall, "max")
-    _, phase_two = measure.extreme(t, wave["v(xdut.vl1_15)"], rph_fall, wl_fall, "max")
     _print("vl1_p1_peak_mv", 1e3 * phase_one)
     _print("vl1_p2_peak_mv", 1e3 * phase_two)
-
-    # RGND rise over the read cycles
-    _, top = measure.extreme(t, wave["v(rgnd)"], edges[3], edges[6], "max")
     _print("rgnd_peak_mv", 1e3 * (top - RGND))
+    _print("precharge_wl_overlap_ns", _ns(overlap))
 
 
 def standby():
@@ -228,19 +317,20 @@ def standby():
     cycles = stimulus.standby_cycles()
     edges = _edges(cycles)
     period = stimulus.PERIOD_NS * 1e-9
+    at = {cycle.note: index for index, cycle in enumerate(cycles) if cycle.note}
 
-    # entries at cycles 3 and 6
+    # the two entries
     worst_mv, worst_pct = 0.0, 0.0
-    for label, index in (("entry", 3), ("entry2", 6)):
-        at = edges[index] + 20e-9
-        levels = [measure.value_at(t, wave[name], at, name=name) for name in sources]
+    for label, index in (("entry", at["entry, masked write"]), ("entry2", at["second entry"])):
+        levels = [measure.value_at(t, wave[name], edges[index] + 20e-9, name=name) for name in sources]
         dev, pct = deviation(levels, clamp)
         _print(f"{label}_dev_mv", 1e3 * dev)
         _print(f"{label}_dev_pct", pct)
         worst_mv, worst_pct = max(worst_mv, 1e3 * dev), max(worst_pct, pct)
     _print("entry_dev_mv", worst_mv)
     _print("entry_dev_pct", worst_pct)
-    _print("vr_mv", 1e3 * measure.value_at(t, wave["v(xdut.vr)"], edges[3], name="vr"))
+    entry, exit_read = at["entry, masked write"], at["exit read"]
+    _print("vr_mv", 1e3 * measure.value_at(t, wave["v(xdut.vr)"], edges[entry], name="vr"))
 
     # kick: one pulse per entry, never with WLEN
     kicks = pulses(t, wave["v(xdut.kick)"], vdd / 2)
@@ -254,17 +344,25 @@ def standby():
     _print("kick_wlen_overlap_ns", _ns(overlap))
 
     # masked access in the entry cycle: no wordline, old data kept
-    _, wl_top = measure.extreme(t, wave["v(xdut.wl3)"], edges[3], edges[4] - 1e-9, "max")
+    _, wl_top = measure.extreme(t, wave["v(xdut.wl3)"], edges[entry], edges[exit_read] - 1e-9, "max")
     _print("entry_wl_max_v", wl_top)
     _print("errors", read_errors(wave, _expect("standby"), vdd))
     q = [wave[name] for name in Q]
-    _print("masked_write_errors", bit_errors(t, q, edges[6] - 0.5e-9, 0x0F0F, vdd))
+    check = at["masked write check"]
+    _print("masked_write_errors", bit_errors(t, q, edges[check + 1] - 0.5e-9, 0x0F0F, vdd))
 
-    # exit reads: exit edge to the first correct Q
-    exits = []
-    for index, word in ((4, 0xF0F0), (7, 0x0F0F)):
-        exits.append(settle_time(t, q, word, vdd, edges[index], edges[index] + period - 0.5e-9))
+    # exit reads: exit edge to the last crossing of the last bit, each bit changes
+    words = stimulus.read_words(cycles)
+    exits, vl2_top = [], -math.inf
+    for note in ("exit read", "second exit read"):
+        index = at[note]
+        cycle = cycles[index]
+        exits.append(switch_time(t, q, words[index], vdd, edges[index], edges[index] + period - 0.5e-9))
+        wl = measure.cross(t, wave[f"v(xdut.wl{cycle.addr})"], vdd / 2, "rise", after=edges[index],
+                           before=edges[index] + period, name=f"wl{cycle.addr}")
+        vl2_top = max(vl2_top, measure.value_at(t, wave[f"v(xdut.vl2_{cycle.addr})"], wl, name="vl2"))
     _print("exit_read_ns", _ns(max(exits)))
+    _print("vl2_exit_wl_mv", 1e3 * vl2_top)
 
 
 def powerup():

@@ -73,7 +73,94 @@ def test_missing_folder_fails(monkeypatch):
 
 
 def test_garbled_wave_fails(tmp_path, monkeypatch):
-    (tmp_path / "retention.txt").write_text("time v(q0)\n0 1.2\n")
+    (tmp_path / "retention0.txt").write_text("time v(q0)\n0 1.2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert post.main(["retention"]) == 1
+
+
+def test_switch_time_takes_the_last_crossing_of_the_last_bit():
+    t = np.linspace(0, 20e-9, 4001)
+    # bit 0 falls at 3 ns, bit 1 rises at 5 ns
+    q = [step(t, 3e-9, False), step(t, 5e-9, True)]
+    assert post.switch_time(t, q, 0b10, VDD, 1e-9, 19e-9) == pytest.approx(4e-9 + 25e-12, abs=10e-12)
+    q = [step(t, 5e-9, False), step(t, 3e-9, True)]
+    assert post.switch_time(t, q, 0b10, VDD, 1e-9, 19e-9) == pytest.approx(4e-9 + 25e-12, abs=10e-12)
+
+
+def test_switch_time_ignores_an_early_glitch():
+    t = np.linspace(0, 20e-9, 4001)
+    # falls through VDD/2 at 2 ns, comes back at 3 ns, falls for good at 6 ns
+    glitch = step(t, 2e-9, False) + step(t, 3e-9, True) - step(t, 6e-9, True)
+    assert post.switch_time(t, [glitch], 0b0, VDD, 1e-9, 19e-9) == pytest.approx(5e-9 + 25e-12, abs=10e-12)
+
+
+def test_switch_time_fails_on_a_bit_that_never_changed_or_ends_wrong():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError):
+        post.switch_time(t, [np.zeros_like(t)], 0b0, VDD, 1e-9, 19e-9)
+    with pytest.raises(MeasureError):
+        post.switch_time(t, [step(t, 5e-9, True)], 0b0, VDD, 1e-9, 19e-9)
+
+
+def test_overlap_time_counts_gate_on_with_a_wordline_high():
+    t = np.linspace(0, 20e-9, 2001)
+    # gate falls through 0.96 V at 10 ns, WL1 falls through 0.12 V at 13 ns: 3 ns
+    gate = VDD - step(t, 10e-9 - 0.2 * 50e-12, True)
+    wl0 = np.zeros_like(t)
+    wl1 = VDD - step(t, 13e-9 - 0.9 * 50e-12, True)
+    assert post.overlap_time(t, gate, [wl0, wl1], VDD, 0, 20e-9) == pytest.approx(3e-9, abs=5e-12)
+    assert post.overlap_time(t, gate, [wl1, wl0], VDD, 0, 20e-9) == pytest.approx(3e-9, abs=5e-12)
+    # WL low before the precharge turns on
+    wl2 = VDD - step(t, 8e-9, True)
+    assert post.overlap_time(t, gate, [wl2], VDD, 0, 20e-9) == 0.0
+    # only the part inside the window
+    assert post.overlap_time(t, gate, [wl1], VDD, 12e-9, 20e-9) == pytest.approx(1e-9, abs=5e-12)
+
+
+def test_overlap_time_fails_on_bad_input():
+    t = np.linspace(0, 20e-9, 11)
+    with pytest.raises(MeasureError):
+        post.overlap_time(t, np.zeros_like(t), [], VDD, 0, 20e-9)
+    with pytest.raises(MeasureError):
+        post.overlap_time(t, np.zeros(5), [np.zeros_like(t)], VDD, 0, 20e-9)
+    with pytest.raises(MeasureError):
+        post.overlap_time(t, np.zeros_like(t), [np.zeros_like(t)], VDD, 5e-9, 30e-9)
+
+
+def test_quiet_mean_returns_the_mean_of_still_sources():
+    t = np.linspace(0, 2e-6, 2001)
+    current = np.where(t < 1e-6, -1e-9, -3e-9)
+    # 0.2 mV over 1 us is 0.2 mV/us, under 1 mV/us
+    sources = {"vl1": 0.3 + 200 * (t - 1e-6).clip(0), "vl2": np.full_like(t, 0.3)}
+    assert post.quiet_mean(t, current, sources, 1e-6, 2e-6, 1e3) == pytest.approx(-3e-9, rel=1e-3)
+
+
+def test_quiet_mean_fails_on_a_drifting_source():
+    t = np.linspace(0, 2e-6, 2001)
+    current = np.full_like(t, -1e-9)
+    # 2 mV/us on vl2 only, in either order of the nodes
+    still, drift = np.full_like(t, 0.3), 0.3 + 2e3 * t
+    with pytest.raises(MeasureError, match="vl2"):
+        post.quiet_mean(t, current, {"vl1": still, "vl2": drift}, 1e-6, 2e-6, 1e3)
+    with pytest.raises(MeasureError, match="vl2"):
+        post.quiet_mean(t, current, {"vl2": drift, "vl1": still}, 1e-6, 2e-6, 1e3)
+    # a swing that comes back still moved
+    swing = 0.3 + 5e-3 * np.sin(2 * np.pi * t / 1e-6)
+    with pytest.raises(MeasureError):
+        post.quiet_mean(t, current, {"vl1": swing}, 1e-6, 2e-6, 1e3)
+
+
+def test_quiet_mean_fails_on_garbled_input():
+    t = np.linspace(0, 2e-6, 11)
+    current = np.full_like(t, -1e-9)
+    with pytest.raises(MeasureError):
+        post.quiet_mean(t, current, {}, 0, 2e-6, 1e3)
+    with pytest.raises(MeasureError):
+        post.quiet_mean(t, current, {"vl1": np.zeros(3)}, 0, 2e-6, 1e3)
+    with pytest.raises(MeasureError):
+        post.quiet_mean(t, current, {"vl1": np.full_like(t, np.nan)}, 0, 2e-6, 1e3)
+    with pytest.raises(MeasureError):
+        post.quiet_mean(t, current, {"vl1": np.zeros_like(t)}, 0, 2e-6, "fast")
+    with pytest.raises(MeasureError):
+        post.quiet_mean(t, current, {"vl1": np.zeros_like(t)}, 0, 3e-6, 1e3)

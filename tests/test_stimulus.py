@@ -71,3 +71,74 @@ def test_committed_stimulus_matches_generator(tmp_path):
     for made in tmp_path.iterdir():
         committed = stimulus.Path("benches/stim") / made.name
         assert committed.read_text() == made.read_text(), made.name
+
+
+def test_rw_writes_a_distinct_word_everywhere_and_reads_it_in_another_order():
+    cycles = stimulus.rw_cycles()
+    first = {}
+    for c in cycles:
+        if c.kind == "write":
+            first.setdefault(c.addr, c.data)
+    assert sorted(first) == list(range(16)) and len(set(first.values())) == 16
+    assert first[0] == 0x0000 and first[15] == 0xFFFF
+    reads = [c.addr for c in cycles if c.kind == "read"][:16]
+    assert sorted(reads) == list(range(16)) and reads != sorted(reads)
+    assert all(stimulus.rw_word(a) ^ stimulus.rw_word(15 - a) == 0xFFFF for a in range(16))
+
+
+def test_access_timed_reads_see_the_complement_everywhere_else():
+    seen = []
+    for word in stimulus.ACCESS_WORDS:
+        cycles = stimulus.access_cycles(word)
+        start = stimulus.access_start(word)
+        words = stimulus.read_words(cycles, start)
+        memory, previous = dict(start), word ^ 0xFFFF
+        timed = dict(stimulus.ACCESS_TIMED)
+        for index, c in enumerate(cycles):
+            if c.kind == "write":
+                memory[c.addr] = c.data
+            elif c.kind == "read":
+                if index in timed:
+                    assert c.addr == timed[index] and words[index] == word
+                    assert all(memory[r] == word ^ 0xFFFF for r in range(16) if r != c.addr)
+                    assert previous == word ^ 0xFFFF
+                    seen.append((c.addr, word))
+                previous = words[index]
+    assert sorted(seen) == [(0, 0), (0, 0xFFFF), (15, 0), (15, 0xFFFF)]
+
+
+def test_retention_parts_hold_each_pattern_and_its_inverse():
+    starts = [stimulus.retention_start(p) for p in stimulus.RETENTION_PATTERNS]
+    assert all(starts[0][row] ^ starts[1][row] == 0xFFFF for row in range(16))
+    cycles = stimulus.retention_cycles()
+    reads = [c.addr for c in cycles if c.kind == "read"]
+    assert sorted(reads) == list(range(16))
+    assert any(c.sleep for c in cycles) and cycles[2].gap_ns == 1000.0
+
+
+def test_standby_exit_reads_follow_the_complement():
+    cycles = stimulus.standby_cycles()
+    words = stimulus.read_words(cycles)
+    for index, c in enumerate(cycles):
+        if c.note in ("exit read", "second exit read"):
+            before = max(i for i in words if i < index)
+            assert words[before] == words[index] ^ 0xFFFF
+
+
+def test_ic_text_sets_the_high_node():
+    text = stimulus.ic_text({row: 0x0001 if row == 3 else 0 for row in range(16)}, "x")
+    assert ".ic v(xdut.xslice.xcell3.a)={vdd}" in text
+    assert ".ic v(xdut.xcol1.xcell3.b)={vdd}" in text
+    assert ".ic v(xdut.xslice.xcell4.b)={vdd}" in text
+    assert text.count(".ic") == 16 * 16 + 16
+    latched = stimulus.ic_text({row: 0 for row in range(16)}, "x", q=0x0002)
+    assert ".ic v(q1)={vdd}" in latched and ".ic v(xdut.xslice.xsense.z)={vdd}" in latched
+    with pytest.raises(MeasureError):
+        stimulus.ic_text({0: 0}, "x")
+    with pytest.raises(MeasureError):
+        stimulus.ic_text({row: 0x10000 for row in range(16)}, "x")
+
+
+def test_preload_feeds_the_reads():
+    cycles = [Cycle("read", 7), Cycle("write", 7, 0x1234), Cycle("read", 7)]
+    assert stimulus.read_words(cycles, {7: 0xBEEF}) == {0: 0xBEEF, 2: 0x1234}
