@@ -8,26 +8,26 @@ xctrl CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 
 xdelay WLREQ RD WR WE SAE SLP WLEN RPH WPH WDRV SEN KICK VDD VSS delaylines
 xpredec0 AR0 AR1 PA0 PA1 PA2 PA3 VDD VSS predec
 xpredec1 AR2 AR3 PB0 PB1 PB2 PB3 VDD VSS predec
-xwl0 PA0 PB0 WLEN SEL_N0 WL0 VDD VSS wldrv
-xwl1 PA1 PB0 WLEN SEL_N1 WL1 VDD VSS wldrv
-xwl2 PA2 PB0 WLEN SEL_N2 WL2 VDD VSS wldrv
-xwl3 PA3 PB0 WLEN SEL_N3 WL3 VDD VSS wldrv
-xwl4 PA0 PB1 WLEN SEL_N4 WL4 VDD VSS wldrv
-xwl5 PA1 PB1 WLEN SEL_N5 WL5 VDD VSS wldrv
-xwl6 PA2 PB1 WLEN SEL_N6 WL6 VDD VSS wldrv
-xwl7 PA3 PB1 WLEN SEL_N7 WL7 VDD VSS wldrv
-xwl8 PA0 PB2 WLEN SEL_N8 WL8 VDD VSS wldrv
-xwl9 PA1 PB2 WLEN SEL_N9 WL9 VDD VSS wldrv
-xwl10 PA2 PB2 WLEN SEL_N10 WL10 VDD VSS wldrv
-xwl11 PA3 PB2 WLEN SEL_N11 WL11 VDD VSS wldrv
-xwl12 PA0 PB3 WLEN SEL_N12 WL12 VDD VSS wldrv
-xwl13 PA1 PB3 WLEN SEL_N13 WL13 VDD VSS wldrv
-xwl14 PA2 PB3 WLEN SEL_N14 WL14 VDD VSS wldrv
-xwl15 PA3 PB3 WLEN SEL_N15 WL15 VDD VSS wldrv
+xwl0 PA0 PB0 WLEN SEL_N0 WL0 VDD VSS VDG wldrv
+xwl1 PA1 PB0 WLEN SEL_N1 WL1 VDD VSS VDG wldrv
+xwl2 PA2 PB0 WLEN SEL_N2 WL2 VDD VSS VDG wldrv
+xwl3 PA3 PB0 WLEN SEL_N3 WL3 VDD VSS VDG wldrv
+xwl4 PA0 PB1 WLEN SEL_N4 WL4 VDD VSS VDG wldrv
+xwl5 PA1 PB1 WLEN SEL_N5 WL5 VDD VSS VDG wldrv
+xwl6 PA2 PB1 WLEN SEL_N6 WL6 VDD VSS VDG wldrv
+xwl7 PA3 PB1 WLEN SEL_N7 WL7 VDD VSS VDG wldrv
+xwl8 PA0 PB2 WLEN SEL_N8 WL8 VDD VSS VDG wldrv
+xwl9 PA1 PB2 WLEN SEL_N9 WL9 VDD VSS VDG wldrv
+xwl10 PA2 PB2 WLEN SEL_N10 WL10 VDD VSS VDG wldrv
+xwl11 PA3 PB2 WLEN SEL_N11 WL11 VDD VSS VDG wldrv
+xwl12 PA0 PB3 WLEN SEL_N12 WL12 VDD VSS VDG wldrv
+xwl13 PA1 PB3 WLEN SEL_N13 WL13 VDD VSS VDG wldrv
+xwl14 PA2 PB3 WLEN SEL_N14 WL14 VDD VSS VDG wldrv
+xwl15 PA3 PB3 WLEN SEL_N15 WL15 VDD VSS VDG wldrv
 
-* shared source switches, kick follower and standby replica row
-xsrcref SLP KICK VR SLPB K VBN VDX RGX VDXR VDD VSS RGND srcref
-xreplica VDD VSS VSS VDD VSS VSS VSS VSS VR VR VDXR VSS VDD VSS RGND rowsrc
+* shared source switches, standby node and kick
+xsrcref SLP KICK RST_N VR VS VDX RGX VDG VDD VSS RGND srcref
+* replica cells on VR, data 1 on the bitline side as the array's worst leak
 xrcell0 VDD VSS VR VR VDD VSS bitcell5t
 xrcell1 VDD VSS VR VR VDD VSS bitcell5t
 xrcell2 VDD VSS VR VR VDD VSS bitcell5t
@@ -36,49 +36,61 @@ xrcell4 VDD VSS VR VR VDD VSS bitcell5t
 xrcell5 VDD VSS VR VR VDD VSS bitcell5t
 xrcell6 VDD VSS VR VR VDD VSS bitcell5t
 xrcell7 VDD VSS VR VR VDD VSS bitcell5t
-xrcell8 VDD VSS VR VR VDD VSS bitcell5t
-xrcell9 VDD VSS VR VR VDD VSS bitcell5t
-xrcell10 VDD VSS VR VR VDD VSS bitcell5t
-xrcell11 VDD VSS VR VR VDD VSS bitcell5t
-xrcell12 VDD VSS VR VR VDD VSS bitcell5t
-xrcell13 VDD VSS VR VR VDD VSS bitcell5t
-xrcell14 VDD VSS VR VR VDD VSS bitcell5t
-xrcell15 VDD VSS VR VR VDD VSS bitcell5t
+
+* replica wordline: always selected, loaded as a row, gates the precharge
+xwld VDD VDD WLEN SEL_ND WLD VDD VSS VDG wldrv
+xdcell0 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell1 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell2 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell3 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell4 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell5 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell6 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell7 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell8 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell9 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell10 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell11 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell12 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell13 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell14 VSS WLD VSS VSS VDD VSS bitcell5t
+xdcell15 VSS WLD VSS VSS VDD VSS bitcell5t
+xprec PRE_N WR WLD SEL_ND PREC_N VDD VSS prectl
 
 * row source drivers, row 0 sits in the slice
-xsrc1 SEL_N1 RPH WPH SLP SLPB KICK K VBN VL1_1 VL2_1 VDX RGX VDD VSS RGND rowsrc
-xsrc2 SEL_N2 RPH WPH SLP SLPB KICK K VBN VL1_2 VL2_2 VDX RGX VDD VSS RGND rowsrc
-xsrc3 SEL_N3 RPH WPH SLP SLPB KICK K VBN VL1_3 VL2_3 VDX RGX VDD VSS RGND rowsrc
-xsrc4 SEL_N4 RPH WPH SLP SLPB KICK K VBN VL1_4 VL2_4 VDX RGX VDD VSS RGND rowsrc
-xsrc5 SEL_N5 RPH WPH SLP SLPB KICK K VBN VL1_5 VL2_5 VDX RGX VDD VSS RGND rowsrc
-xsrc6 SEL_N6 RPH WPH SLP SLPB KICK K VBN VL1_6 VL2_6 VDX RGX VDD VSS RGND rowsrc
-xsrc7 SEL_N7 RPH WPH SLP SLPB KICK K VBN VL1_7 VL2_7 VDX RGX VDD VSS RGND rowsrc
-xsrc8 SEL_N8 RPH WPH SLP SLPB KICK K VBN VL1_8 VL2_8 VDX RGX VDD VSS RGND rowsrc
-xsrc9 SEL_N9 RPH WPH SLP SLPB KICK K VBN VL1_9 VL2_9 VDX RGX VDD VSS RGND rowsrc
-xsrc10 SEL_N10 RPH WPH SLP SLPB KICK K VBN VL1_10 VL2_10 VDX RGX VDD VSS RGND rowsrc
-xsrc11 SEL_N11 RPH WPH SLP SLPB KICK K VBN VL1_11 VL2_11 VDX RGX VDD VSS RGND rowsrc
-xsrc12 SEL_N12 RPH WPH SLP SLPB KICK K VBN VL1_12 VL2_12 VDX RGX VDD VSS RGND rowsrc
-xsrc13 SEL_N13 RPH WPH SLP SLPB KICK K VBN VL1_13 VL2_13 VDX RGX VDD VSS RGND rowsrc
-xsrc14 SEL_N14 RPH WPH SLP SLPB KICK K VBN VL1_14 VL2_14 VDX RGX VDD VSS RGND rowsrc
-xsrc15 SEL_N15 RPH WPH SLP SLPB KICK K VBN VL1_15 VL2_15 VDX RGX VDD VSS RGND rowsrc
+xsrc1 SEL_N1 RPH WPH SLP KICK VL1_1 VL2_1 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc2 SEL_N2 RPH WPH SLP KICK VL1_2 VL2_2 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc3 SEL_N3 RPH WPH SLP KICK VL1_3 VL2_3 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc4 SEL_N4 RPH WPH SLP KICK VL1_4 VL2_4 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc5 SEL_N5 RPH WPH SLP KICK VL1_5 VL2_5 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc6 SEL_N6 RPH WPH SLP KICK VL1_6 VL2_6 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc7 SEL_N7 RPH WPH SLP KICK VL1_7 VL2_7 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc8 SEL_N8 RPH WPH SLP KICK VL1_8 VL2_8 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc9 SEL_N9 RPH WPH SLP KICK VL1_9 VL2_9 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc10 SEL_N10 RPH WPH SLP KICK VL1_10 VL2_10 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc11 SEL_N11 RPH WPH SLP KICK VL1_11 VL2_11 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc12 SEL_N12 RPH WPH SLP KICK VL1_12 VL2_12 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc13 SEL_N13 RPH WPH SLP KICK VL1_13 VL2_13 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc14 SEL_N14 RPH WPH SLP KICK VL1_14 VL2_14 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc15 SEL_N15 RPH WPH SLP KICK VL1_15 VL2_15 VS VDX RGX VDG VDD VSS RGND rowsrc
 
 * array
-xslice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 SEL_N0 RPH WPH SLP SLPB KICK K VBN VDX RGX PRE_N WDRV DR0 SEN Q0 VDD VSS RGND colslice
-xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR1 SEN Q1 VDD VSS column
-xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR2 SEN Q2 VDD VSS column
-xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR3 SEN Q3 VDD VSS column
-xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR4 SEN Q4 VDD VSS column
-xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR5 SEN Q5 VDD VSS column
-xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR6 SEN Q6 VDD VSS column
-xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR7 SEN Q7 VDD VSS column
-xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR8 SEN Q8 VDD VSS column
-xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR9 SEN Q9 VDD VSS column
-xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR10 SEN Q10 VDD VSS column
-xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR11 SEN Q11 VDD VSS column
-xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR12 SEN Q12 VDD VSS column
-xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR13 SEN Q13 VDD VSS column
-xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR14 SEN Q14 VDD VSS column
-xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PRE_N WDRV DR15 SEN Q15 VDD VSS column
+xslice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 SEL_N0 RPH WPH SLP KICK VS VDX RGX VDG PREC_N WDRV DR0 SEN Q0 VDD VSS RGND colslice
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR1 SEN Q1 VDD VSS column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR2 SEN Q2 VDD VSS column
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR3 SEN Q3 VDD VSS column
+xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR4 SEN Q4 VDD VSS column
+xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR5 SEN Q5 VDD VSS column
+xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR6 SEN Q6 VDD VSS column
+xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR7 SEN Q7 VDD VSS column
+xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR8 SEN Q8 VDD VSS column
+xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR9 SEN Q9 VDD VSS column
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR10 SEN Q10 VDD VSS column
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR11 SEN Q11 VDD VSS column
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR12 SEN Q12 VDD VSS column
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR13 SEN Q13 VDD VSS column
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR14 SEN Q14 VDD VSS column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR15 SEN Q15 VDD VSS column
 
 xdecap RGND VSS rgnddecap
 .ends enkfivetsram

@@ -13,13 +13,13 @@ T {WLEN arrives last, next to the output} 300 -50 0 0 0.15 0.15 {}
 T {three in series for a quick SEL_N fall} 300 60 0 0 0.15 0.15 {}
 T {three in series for a quick SEL_N fall} 300 170 0 0 0.15 0.15 {}
 T {delay inverters} 620 -450 0 0 0.25 0.25 {}
-T {long and narrow, slow rise delays WL} 720 -380 0 0 0.15 0.15 {}
+T {long and narrow, slow rise delays WL, on the gated supply in standby} 720 -380 0 0 0.15 0.15 {}
 T {fast fall, WL falls promptly} 720 -270 0 0 0.15 0.15 {}
 T {fast rise, WL falls promptly} 1140 -380 0 0 0.15 0.15 {}
 T {minimum stack, slow fall into the WL inverter} 1140 -270 0 0 0.15 0.15 {}
 T {minimum stack, slow fall into the WL inverter} 1140 -160 0 0 0.15 0.15 {}
 T {wordline inverter} 1460 -450 0 0 0.25 0.25 {}
-T {WL rise under 150 ps, L=0.2 for standby leakage} 1560 -380 0 0 0.15 0.15 {}
+T {WL rise under 150 ps, on the gated supply so it holds no rail in standby} 1560 -380 0 0 0.15 0.15 {}
 T {holds WL low, fast fall} 1560 -270 0 0 0.15 0.15 {}
 T {wire to the row source driver} 280 290 0 0 0.15 0.15 {}
 T {wire from driver to array} 700 290 0 0 0.15 0.15 {}
@@ -30,6 +30,7 @@ C {opin.sym} 60 -440 0 0 {name=p4 lab=SEL_N}
 C {opin.sym} 60 -420 0 0 {name=p5 lab=WL}
 C {iopin.sym} 60 -400 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 60 -380 0 0 {name=p7 lab=VSS}
+C {iopin.sym} 60 -360 0 0 {name=p8 lab=VDG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -370 0 0 {name=MPSA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -400 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 220 -370 0 0 {name=l2 lab=PA}
@@ -61,7 +62,7 @@ C {lab_pin.sym} 220 180 0 0 {name=l22 lab=PA}
 C {lab_pin.sym} 260 180 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 260 210 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -370 0 0 {name=MPD1 l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -400 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 680 -400 0 1 {name=l25 lab=VDG}
 C {lab_pin.sym} 640 -370 0 0 {name=l26 lab=SEL_N}
 C {lab_pin.sym} 680 -370 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 680 -340 0 1 {name=l28 lab=DELAY1}
@@ -86,7 +87,7 @@ C {lab_pin.sym} 1060 -150 0 0 {name=l42 lab=DELAY1}
 C {lab_pin.sym} 1100 -150 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1100 -120 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -370 0 0 {name=MPWL l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -400 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1520 -400 0 1 {name=l45 lab=VDG}
 C {lab_pin.sym} 1480 -370 0 0 {name=l46 lab=DELAY2}
 C {lab_pin.sym} 1520 -370 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1520 -340 0 1 {name=l48 lab=WL}
