@@ -10,7 +10,7 @@ LEAVES := bitcell5t colio sense rowsrc srcref predec wldrv delaylines rgnddecap 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists ctrl stimulus macro test clean r4 layout
+.PHONY: all netlists ctrl stimulus decks macro test clean r4 layout
 
 all: netlists ctrl
 
@@ -61,6 +61,10 @@ build/layout/column_schematic.spice: spice/column.spice build/xschem/bitcell5t.s
 # bench stimulus, committed with its generator
 stimulus: | $(PYTHON)
 	$(PYTHON) -m enkfive.stimulus --out benches/stim
+
+# standby reference and leakage bench, committed with their generator
+decks: | $(PYTHON)
+	$(PYTHON) -m enkfive.decks --out benches
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests

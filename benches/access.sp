@@ -19,7 +19,7 @@ access: WLEN to Q, read 0 and read 1 on rows 0 and 15 over the complement, whole
 set wr_singlescale
 set wr_vecnames
 * precharge gate as it reaches the colio cells
-set precharge_net = "xdut.pre_n"
+set precharge_net = "xdut.prec_n"
 foreach part 0 1
   if $part > 0
     alterparam part=$part

@@ -71,11 +71,3 @@
 .ic v(xdut.xrcell5.a)={vdd}
 .ic v(xdut.xrcell6.b)={vdd}
 .ic v(xdut.xrcell7.a)={vdd}
-.ic v(xdut.xrcell8.b)={vdd}
-.ic v(xdut.xrcell9.a)={vdd}
-.ic v(xdut.xrcell10.b)={vdd}
-.ic v(xdut.xrcell11.a)={vdd}
-.ic v(xdut.xrcell12.b)={vdd}
-.ic v(xdut.xrcell13.a)={vdd}
-.ic v(xdut.xrcell14.b)={vdd}
-.ic v(xdut.xrcell15.a)={vdd}

@@ -9,9 +9,10 @@ import numpy as np
 
 from . import measure, stimulus
 from .margins import butterfly_snm, trip_point
-from .waves import MeasureError, finite, read_table, read_wrdata
+from .waves import MeasureError, finite, read_point, read_table, read_wrdata
 
 Q = [f"v(q{i})" for i in range(16)]
+REFERENCE = ["v(vsref)", "v(vrref)", "v(refvl1_0)", "v(refvl2_15)"]
 RGND = -0.2
 
 
@@ -98,28 +99,6 @@ def overlap_time(t, gate, wordlines, vdd, t0, t1):
     return float(np.sum(np.diff(edges)[on & high]))
 
 
-def quiet_mean(t, current, sources, t0, t1, max_rate):
-    """Mean of current over [t0, t1], only if every source node moves slower than max_rate.
-
-    A node's movement is its span (highest less lowest) over the window divided by the
-    window's length, in V/s. A capacitance C on a node that drifts adds C times its rate
-    to the mean, so a leakage figure taken while the sources still drift fails here.
-    """
-    max_rate = finite(max_rate, "quiet mean: rate")
-    if max_rate <= 0:
-        raise MeasureError(f"quiet mean: rate {max_rate:g} V/s is not positive")
-    if not isinstance(sources, dict) or not sources:
-        raise MeasureError("quiet mean: sources must map node names to voltages")
-    for name, v in sources.items():
-        _, low = measure.extreme(t, v, t0, t1, "min", name=name)
-        _, high = measure.extreme(t, v, t0, t1, "max", name=name)
-        rate = (high - low) / (t1 - t0)
-        if rate > max_rate:
-            raise MeasureError(f"{name} moves {rate * 1e-3:.4g} mV/us over [{t0:g}, {t1:g}], "
-                               f"more than {max_rate * 1e-3:.4g} mV/us")
-    return measure.average(t, current, t0, t1, name="current")
-
-
 def supply_power(t, i_vdd, i_rgnd, vdd, t0, t1, rgnd=RGND):
     """Mean VDD power plus |RGND| times the magnitude of the mean RGND current, in W.
 
@@ -143,12 +122,18 @@ def pulses(t, v, level):
     return out
 
 
-def clamp_level(sweep, current):
-    """Source level where the forced current of a standby row crosses zero."""
-    times = measure.crossings(sweep, current, 0.0, "either", name="clamp current")
-    if times.size != 1:
-        raise MeasureError(f"clamp current crosses zero {times.size} times, expected once")
-    return float(times[0])
+def standby_level(path, window=0.02):
+    """DC level of the standby node VS from the reference array's operating point.
+
+    The rows' sources and the replica VR must sit within window (V) of VS, or the
+    reference is not a standby array at rest.
+    """
+    point = read_point(path, REFERENCE)
+    level = point["v(vsref)"]
+    for name in REFERENCE[1:]:
+        if abs(point[name] - level) > window:
+            raise MeasureError(f"{path}: {name} is {1e3 * point[name]:.1f} mV against VS at {1e3 * level:.1f} mV")
+    return level
 
 
 def deviation(levels, clamp):
@@ -157,6 +142,20 @@ def deviation(levels, clamp):
         raise MeasureError(f"clamp {clamp:g} V is not positive")
     worst = max(abs(level - clamp) for level in levels)
     return worst, 100 * worst / clamp
+
+
+BLOCKS = {"slice": ["i(vdds)", "i(vrgs)"], "shared": ["i(vddq)", "i(vrgq)"], "rows": ["i(vddr)", "i(vrgr)"],
+          "columns": ["i(vddx)"], "wordline": ["i(vddw)"], "decoder": ["i(vddp)"], "delay": ["i(vddd)"],
+          "controller": ["i(vddc)"]}
+
+
+def macro_per_bit(currents):
+    """Every block's supply current, summed in magnitude, over the macro's 256 bits."""
+    names = [name for group in BLOCKS.values() for name in group]
+    missing = [name for name in names if name not in currents]
+    if missing:
+        raise MeasureError(f"macro current: no {', '.join(missing)}")
+    return sum(abs(currents[name]) for name in names) / 256
 
 
 def per_bit(currents, shares=(), bits=16):
@@ -306,8 +305,7 @@ def access():
 def standby():
     vdd = _vdd()
     folder = _folder()
-    table = read_table(folder / "standby_dc.txt", ["i(vclamp)"])
-    clamp = clamp_level(table.sweep, table["i(vclamp)"])
+    clamp = standby_level(folder / "standby_ref.txt")
     _print("clamp_mv", 1e3 * clamp)
 
     sources = [f"v(xdut.vl{k}_{r})" for r in range(16) for k in (1, 2)]
@@ -368,8 +366,7 @@ def standby():
 def powerup():
     vdd = _vdd()
     folder = _folder()
-    table = read_table(folder / "powerup_dc.txt", ["i(vclamp)"])
-    clamp = clamp_level(table.sweep, table["i(vclamp)"])
+    clamp = standby_level(folder / "powerup_ref.txt")
     wordlines = [f"v(xdut.wl{r})" for r in range(16)]
     sources = [f"v(xdut.vl{k}_{r})" for r in range(16) for k in (1, 2)]
     wave = read_wrdata(folder / "powerup.txt", Q + ["v(xdut.vr)"] + wordlines + sources)
@@ -396,27 +393,24 @@ def powerup():
 def leakage():
     vdd = _vdd()
     cells = [f"v(xslice.xcell{r}.{n})" for r in range(16) for n in "ab"]
-    currents = ["i(vdds)", "i(vrgs)", "i(vddq)", "i(vrgq)", "i(vddr)", "i(vrgr)", "i(vddx)"]
-    wave = read_wrdata(_folder() / "leakage.txt", currents + ["v(vl1_0)", "v(vl2_0)", "v(vl1_8)", "v(vr)"] + cells)
-    t = wave.time
-    t1 = t[-1]
-    t0 = t1 - 100e-9
-    mean = {name: measure.average(t, wave[name], t0, t1, name=name) for name in currents}
+    currents = [name for group in BLOCKS.values() for name in group]
+    nodes = ["v(vl1_0)", "v(vl2_0)", "v(vl1_8)", "v(vs)", "v(vr)", "v(vdg)"]
+    point = read_point(_folder() / "leakage.txt", currents + nodes + cells)
 
-    # every slice cell must still hold its state
+    # every slice cell must hold its state
     for r in range(16):
-        a = measure.value_at(t, wave[f"v(xslice.xcell{r}.a)"], t1)
-        b = measure.value_at(t, wave[f"v(xslice.xcell{r}.b)"], t1)
+        a, b = point[f"v(xslice.xcell{r}.a)"], point[f"v(xslice.xcell{r}.b)"]
         if abs(a - b) < 0.5 * vdd:
             raise MeasureError(f"slice cell {r} lost its state: A {a:.3f} V, B {b:.3f} V")
     for name in currents:
-        _print(name.replace("i(v", "i_").rstrip(")") + "_pa", abs(mean[name]) * 1e12)
-    _print("vl1_mv", 1e3 * measure.value_at(t, wave["v(vl1_0)"], t1))
-    _print("vl2_mv", 1e3 * measure.value_at(t, wave["v(vl2_0)"], t1))
-    _print("vl1_row8_mv", 1e3 * measure.value_at(t, wave["v(vl1_8)"], t1))
-    _print("vr_mv", 1e3 * measure.value_at(t, wave["v(vr)"], t1))
-    figure = per_bit([mean["i(vdds)"], mean["i(vrgs)"]], [mean["i(vddq)"], mean["i(vrgq)"]])
+        _print(name.replace("i(v", "i_").rstrip(")") + "_pa", abs(point[name]) * 1e12)
+    for block, group in BLOCKS.items():
+        _print(f"{block}_pa_per_bit", sum(abs(point[name]) for name in group) / 256 * 1e12)
+    for name in nodes:
+        _print(name[2:-1] + "_mv", 1e3 * point[name])
+    figure = per_bit([point["i(vdds)"], point["i(vrgs)"]], [point["i(vddq)"], point["i(vrgq)"]])
     _print("leak_pa_per_bit", figure * 1e12)
+    _print("macro_pa_per_bit", macro_per_bit(point) * 1e12)
 
 
 def write_margin():

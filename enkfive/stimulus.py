@@ -161,7 +161,7 @@ def ic_text(words, title, q=None):
             node = "a" if words[row] >> bit & 1 else "b"
             lines.append(f".ic v({cell_path(row, bit)}.{node})={{vdd}}")
     # replica cells alternate their held node, as in macro_ic.spice
-    lines += [f".ic v(xdut.xrcell{row}.{'b' if row % 2 == 0 else 'a'})={{vdd}}" for row in range(16)]
+    lines += [f".ic v(xdut.xrcell{row}.{'b' if row % 2 == 0 else 'a'})={{vdd}}" for row in range(8)]
     if q is not None:
         for bit in range(WIDTH):
             column = "xslice" if bit == 0 else f"xcol{bit}"

@@ -43,15 +43,11 @@ def test_supply_power_signs():
     assert post.supply_power(t, i_vdd, -i_rgnd, VDD, 0, 1e-6) == pytest.approx(130e-6)
 
 
-def test_pulses_and_clamp():
+def test_pulses():
     t = np.linspace(0, 10e-9, 1001)
     v = step(t, 2e-9, True) - step(t, 5e-9, True)
     (rise, fall), = post.pulses(t, v, VDD / 2)
     assert fall - rise == pytest.approx(3e-9, abs=20e-12)
-    sweep = np.linspace(0, 0.7, 141)
-    assert post.clamp_level(sweep, 1e-9 * (0.3 - sweep)) == pytest.approx(0.3, abs=1e-6)
-    with pytest.raises(MeasureError):
-        post.clamp_level(sweep, 1e-9 + 0 * sweep)
 
 
 def test_deviation_takes_the_worst_side():
@@ -128,39 +124,29 @@ def test_overlap_time_fails_on_bad_input():
         post.overlap_time(t, np.zeros_like(t), [np.zeros_like(t)], VDD, 5e-9, 30e-9)
 
 
-def test_quiet_mean_returns_the_mean_of_still_sources():
-    t = np.linspace(0, 2e-6, 2001)
-    current = np.where(t < 1e-6, -1e-9, -3e-9)
-    # 0.2 mV over 1 us is 0.2 mV/us, under 1 mV/us
-    sources = {"vl1": 0.3 + 200 * (t - 1e-6).clip(0), "vl2": np.full_like(t, 0.3)}
-    assert post.quiet_mean(t, current, sources, 1e-6, 2e-6, 1e3) == pytest.approx(-3e-9, rel=1e-3)
+def _point(path, values):
+    names = " ".join(post.REFERENCE)
+    path.write_text(f" v-sweep {names}\n 1.0 " + " ".join(str(v) for v in values) + "\n")
+    return path
 
 
-def test_quiet_mean_fails_on_a_drifting_source():
-    t = np.linspace(0, 2e-6, 2001)
-    current = np.full_like(t, -1e-9)
-    # 2 mV/us on vl2 only, in either order of the nodes
-    still, drift = np.full_like(t, 0.3), 0.3 + 2e3 * t
-    with pytest.raises(MeasureError, match="vl2"):
-        post.quiet_mean(t, current, {"vl1": still, "vl2": drift}, 1e-6, 2e-6, 1e3)
-    with pytest.raises(MeasureError, match="vl2"):
-        post.quiet_mean(t, current, {"vl2": drift, "vl1": still}, 1e-6, 2e-6, 1e3)
-    # a swing that comes back still moved
-    swing = 0.3 + 5e-3 * np.sin(2 * np.pi * t / 1e-6)
-    with pytest.raises(MeasureError):
-        post.quiet_mean(t, current, {"vl1": swing}, 1e-6, 2e-6, 1e3)
+def test_standby_level_reads_vs(tmp_path):
+    assert post.standby_level(_point(tmp_path / "a.txt", [0.34, 0.339, 0.341, 0.338])) == pytest.approx(0.34)
 
 
-def test_quiet_mean_fails_on_garbled_input():
-    t = np.linspace(0, 2e-6, 11)
-    current = np.full_like(t, -1e-9)
+def test_standby_level_fails_on_a_row_away_from_vs(tmp_path):
+    with pytest.raises(MeasureError, match="refvl2_15"):
+        post.standby_level(_point(tmp_path / "b.txt", [0.34, 0.34, 0.34, 0.40]))
+    with pytest.raises(MeasureError, match="refvl1_0"):
+        post.standby_level(_point(tmp_path / "c.txt", [0.34, 0.34, 0.30, 0.34]))
     with pytest.raises(MeasureError):
-        post.quiet_mean(t, current, {}, 0, 2e-6, 1e3)
+        post.standby_level(tmp_path / "missing.txt")
+
+
+def test_macro_per_bit_sums_every_block():
+    currents = {"i(vdds)": -2e-9, "i(vrgs)": 1e-9, "i(vddq)": -16e-9, "i(vrgq)": 0.0, "i(vddr)": -30e-9,
+                "i(vrgr)": 0.0, "i(vddx)": -60e-9, "i(vddw)": -8e-9, "i(vddp)": -1e-9, "i(vddd)": -4e-9,
+                "i(vddc)": -6e-9}
+    assert post.macro_per_bit(currents) == pytest.approx(128e-9 / 256)
     with pytest.raises(MeasureError):
-        post.quiet_mean(t, current, {"vl1": np.zeros(3)}, 0, 2e-6, 1e3)
-    with pytest.raises(MeasureError):
-        post.quiet_mean(t, current, {"vl1": np.full_like(t, np.nan)}, 0, 2e-6, 1e3)
-    with pytest.raises(MeasureError):
-        post.quiet_mean(t, current, {"vl1": np.zeros_like(t)}, 0, 2e-6, "fast")
-    with pytest.raises(MeasureError):
-        post.quiet_mean(t, current, {"vl1": np.zeros_like(t)}, 0, 3e-6, 1e3)
+        post.macro_per_bit({"i(vdds)": -1e-9})

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1580 170 0 1 {name=l13 lab=VDG}
 C {lab_pin.sym} 1540 200 0 0 {name=l14 lab=sel}
 C {lab_pin.sym} 1580 200 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 1580 230 0 1 {name=l16 lab=r1n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 460 0 0 {name=MPR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 460 0 0 {name=MPR2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 430 0 1 {name=l17 lab=VDG}
 C {lab_pin.sym} 220 460 0 0 {name=l18 lab=RPH}
 C {lab_pin.sym} 260 460 0 1 {name=l19 lab=VDD}
@@ -134,12 +134,12 @@ C {lab_pin.sym} 1140 1470 0 1 {name=l89 lab=VDG}
 C {lab_pin.sym} 1100 1500 0 0 {name=l90 lab=w1n}
 C {lab_pin.sym} 1140 1500 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1140 1530 0 1 {name=l92 lab=ih1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=MNC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1500 0 0 {name=MNC1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1470 0 1 {name=l93 lab=ih1}
 C {lab_pin.sym} 1540 1500 0 0 {name=l94 lab=r1n}
 C {lab_pin.sym} 1580 1500 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1580 1530 0 1 {name=l96 lab=nc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1760 0 0 {name=MNC2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1760 0 0 {name=MNC2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1730 0 1 {name=l97 lab=nc}
 C {lab_pin.sym} 220 1760 0 0 {name=l98 lab=w1n}
 C {lab_pin.sym} 260 1760 0 1 {name=l99 lab=VSS}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 700 1990 0 1 {name=l117 lab=VDG}
 C {lab_pin.sym} 660 2020 0 0 {name=l118 lab=ir1}
 C {lab_pin.sym} 700 2020 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 700 2050 0 1 {name=l120 lab=gr1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2020 0 0 {name=MN7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2020 0 0 {name=MN7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 1990 0 1 {name=l121 lab=gr1}
 C {lab_pin.sym} 1100 2020 0 0 {name=l122 lab=ir1}
 C {lab_pin.sym} 1140 2020 0 1 {name=l123 lab=VSS}

@@ -76,12 +76,12 @@ C {lab_pin.sym} 1580 690 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1540 720 0 0 {name=l46 lab=SLP}
 C {lab_pin.sym} 1580 720 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1580 750 0 1 {name=l48 lab=VDX}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 980 0 0 {name=MGA l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 980 0 0 {name=MGA l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 950 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 220 980 0 0 {name=l50 lab=SLP}
 C {lab_pin.sym} 260 980 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 260 1010 0 1 {name=l52 lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 980 0 0 {name=MGB l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 980 0 0 {name=MGB l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 950 0 1 {name=l53 lab=vg}
 C {lab_pin.sym} 660 980 0 0 {name=l54 lab=SLP}
 C {lab_pin.sym} 700 980 0 1 {name=l55 lab=VDD}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1140 950 0 1 {name=l57 lab=VDG}
 C {lab_pin.sym} 1100 980 0 0 {name=l58 lab=SLP}
 C {lab_pin.sym} 1140 980 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1140 1010 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1560 980 0 0 {name=CVDG model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 980 0 0 {name=CVDG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 950 0 1 {name=l61 lab=VDG}
 C {lab_pin.sym} 1560 1010 0 1 {name=l62 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 1240 0 0 {name=MLP0 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
