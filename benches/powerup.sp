@@ -19,7 +19,8 @@ rrgnd rgnd_src rgnd 50
 .control
 set wr_singlescale
 set wr_vecnames
-op
+* .ic holds each reference cell in its state, a plain op finds the metastable point
+tran 1p 2p
 wrdata powerup_ref.txt v(vsref) v(vrref) v(refvl1_0) v(refvl2_15)
 alterparam part=1
 reset

@@ -17,7 +17,8 @@ standby: entry against the DC level of the standby array, kick, masked entry acc
 .control
 set wr_singlescale
 set wr_vecnames
-op
+* .ic holds each reference cell in its state, a plain op finds the metastable point
+tran 1p 2p
 wrdata standby_ref.txt v(vsref) v(vrref) v(refvl1_0) v(refvl2_15)
 alterparam part=1
 reset

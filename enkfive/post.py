@@ -9,7 +9,7 @@ import numpy as np
 
 from . import measure, stimulus
 from .margins import butterfly_snm, trip_point
-from .waves import MeasureError, finite, read_point, read_table, read_wrdata
+from .waves import MeasureError, finite, read_table, read_wrdata
 
 Q = [f"v(q{i})" for i in range(16)]
 REFERENCE = ["v(vsref)", "v(vrref)", "v(refvl1_0)", "v(refvl2_15)"]
@@ -123,12 +123,13 @@ def pulses(t, v, level):
 
 
 def standby_level(path, window=0.02):
-    """DC level of the standby node VS from the reference array's operating point.
+    """DC level of the standby node VS, the last point of the reference array's short run.
 
     The rows' sources and the replica VR must sit within window (V) of VS, or the
     reference is not a standby array at rest.
     """
-    point = read_point(path, REFERENCE)
+    wave = read_wrdata(path, REFERENCE)
+    point = {name: float(wave[name][-1]) for name in REFERENCE}
     level = point["v(vsref)"]
     for name in REFERENCE[1:]:
         if abs(point[name] - level) > window:
@@ -395,7 +396,8 @@ def leakage():
     cells = [f"v(xslice.xcell{r}.{n})" for r in range(16) for n in "ab"]
     currents = [name for group in BLOCKS.values() for name in group]
     nodes = ["v(vl1_0)", "v(vl2_0)", "v(vl1_8)", "v(vs)", "v(vr)", "v(vdg)"]
-    point = read_point(_folder() / "leakage.txt", currents + nodes + cells)
+    wave = read_wrdata(_folder() / "leakage.txt", currents + nodes + cells)
+    point = {name: float(wave[name][-1]) for name in wave.names}
 
     # every slice cell must hold its state
     for r in range(16):

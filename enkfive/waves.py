@@ -103,15 +103,6 @@ def read_table(path, names):
     return Table(scale, dict(zip(names, data.T)), path)
 
 
-def read_point(path, names):
-    """Read the one row of an operating point written by wrdata, as a dict of floats."""
-    path, names = _inputs(path, names)
-    _, data, _, _ = _read_columns(path, names)
-    if data.shape[0] != 1:
-        raise MeasureError(f"{path}: an operating point has one row, found {data.shape[0]}")
-    return {name: float(value) for name, value in zip(names, data[0])}
-
-
 def _inputs(path, names):
     try:
         path = Path(path)

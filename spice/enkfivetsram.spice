@@ -38,24 +38,24 @@ xrcell6 VDD VSS VR VR VDD VSS bitcell5t
 xrcell7 VDD VSS VR VR VDD VSS bitcell5t
 
 * replica wordline: always selected, loaded as a row, gates the precharge
-* its cells hold 0 with VL2 at VDD, so they never sit at the metastable point
+* its cells sit on the gated rail and hold 0 with VL2 high, never at the metastable point
 xwld VDD VDD WLEN SEL_ND WLD VDD VSS VDG wldrv
-xdcell0 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell1 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell2 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell3 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell4 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell5 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell6 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell7 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell8 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell9 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell10 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell11 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell12 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell13 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell14 VSS WLD VSS VDD VDD VSS bitcell5t
-xdcell15 VSS WLD VSS VDD VDD VSS bitcell5t
+xdcell0 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell1 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell2 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell3 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell4 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell5 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell6 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell7 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell8 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell9 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell10 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell11 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell12 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell13 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell14 VSS WLD VSS VDG VDG VSS bitcell5t
+xdcell15 VSS WLD VSS VDG VDG VSS bitcell5t
 xprec PRE_N WR WLD SEL_ND PREC_N VDD VSS prectl
 
 * row source drivers, row 0 sits in the slice

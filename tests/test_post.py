@@ -126,7 +126,8 @@ def test_overlap_time_fails_on_bad_input():
 
 def _point(path, values):
     names = " ".join(post.REFERENCE)
-    path.write_text(f" v-sweep {names}\n 1.0 " + " ".join(str(v) for v in values) + "\n")
+    path.write_text(f" time {names}\n 0.0 " + " ".join("0.9" for v in values) + "\n 2e-12 " +
+                    " ".join(str(v) for v in values) + "\n")
     return path
 
 

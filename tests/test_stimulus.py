@@ -130,7 +130,7 @@ def test_ic_text_sets_the_high_node():
     assert ".ic v(xdut.xslice.xcell3.a)={vdd}" in text
     assert ".ic v(xdut.xcol1.xcell3.b)={vdd}" in text
     assert ".ic v(xdut.xslice.xcell4.b)={vdd}" in text
-    assert text.count(".ic") == 16 * 16 + 16
+    assert text.count(".ic") == 16 * 16 + 8
     latched = stimulus.ic_text({row: 0 for row in range(16)}, "x", q=0x0002)
     assert ".ic v(q1)={vdd}" in latched and ".ic v(xdut.xslice.xsense.z)={vdd}" in latched
     with pytest.raises(MeasureError):

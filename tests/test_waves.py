@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from enkfive.waves import MeasureError, Waveform, read_point, read_table, read_wrdata
+from enkfive.waves import MeasureError, Waveform, read_table, read_wrdata
 
 CASES = Path(__file__).parent / "cases" / "waves"
 NAMES = ["v(in)", "v(out)"]
@@ -83,17 +83,3 @@ def test_read_table_rejects(file, message):
     with pytest.raises(MeasureError, match=message):
         read_table(CASES / file, ["v(out)"])
 
-
-def test_read_point():
-    point = read_point(CASES / "op_point.txt", ["v(vs)", "v(vr)"])
-    assert point == {"v(vs)": pytest.approx(0.341), "v(vr)": pytest.approx(0.339)}
-
-
-@pytest.mark.parametrize("file, message", [
-    ("dc_sweep.txt", "one row, found 4"),
-    ("empty.txt", "file is empty"),
-    ("no_such_file.txt", "no such file"),
-])
-def test_read_point_rejects(file, message):
-    with pytest.raises(MeasureError, match=message):
-        read_point(CASES / file, ["v(out)"])
