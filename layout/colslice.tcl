@@ -1,5 +1,7 @@
 # Column slice of the 5T array, drawn with the kit's Magic device generators
 
+source [file join [file dirname [info script]] channels.tcl]
+
 # drawing helpers, all in um
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -56,10 +58,6 @@ proc via2 {x y} {
 # contacts. Gate pins rise to the channel above a row and diffusion pins drop
 # to the channel below it, on metal2 stubs. Channels hold metal3 tracks, and
 # metal4 carries the rails and the nets that join several channels.
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
 # Devices narrower than a contact are dogboned, and the generator moves their
 # contacts 0.03 um further from the gate.
 proc chain {type x y devices} {
@@ -70,10 +68,6 @@ proc chain {type x y devices} {
         mos $type $xg $y $w $l
         set x [snap [expr {$xg + $l / 2.0 + $reach}]]
     }
-}
-
-proc gateoffset {w} {
-    return [expr {$w < 0.3 ? 0.37 : [snap [expr {$w / 2.0 + 0.22}]]}]
 }
 
 # poly contact above (or below) a gate; returns its y
@@ -123,8 +117,12 @@ proc dpin {x y {side down}} {
 }
 
 # an inner node of a chain needs only its metal1 area
-proc node {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+proc node {x y {side down}} {
+    if {$side eq "down"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.27}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.27}]
+    }
 }
 
 # metal2 and metal4 run along y, metal3 along x; pads take their endcaps that way
@@ -583,6 +581,184 @@ proc sense {} {
     return $height
 }
 
+# row source driver
+# Five rows of device chains: the NMOS and PMOS logic, the PMOS gate drivers
+# with the VDX switch, the NMOS gate drivers with the VL2 switches and the
+# standby ties, and the VL1 switches on top. The channels between the rows
+# are routed by channels.tcl. Inner nodes of series stacks take no pin.
+set rs(inner) {nr na nb nc nw}
+set rs(logicn) {r1n 0.3 sel nr 0.3 RPH VSS 0.3 SEL_N sel 0.3 SLP VSS
+    0.4 RPH na 0.4 sel ir1 0.3 SLP VSS 0.3 WPH nb 0.3 sel ir2 0.3 SLP VSS
+    0.6 w1n nc 0.6 r1n ih1 0.3 SLP VSS 0.3 w1n ih2 0.3 SLP VSS
+    0.3 WPH nw 0.3 sel w1n}
+set rs(logicp) {sel 0.6 SEL_N VDG 0.5 sel r1n 0.5 RPH VDG 0.5 sel w1n
+    0.5 WPH VDG 0.6 sel ir1 0.6 RPH VDG 0.4 sel ir2 0.4 WPH VDG
+    0.8 r1n ih1 0.8 w1n VDG 0.6 w1n ih2}
+set rs(readp) {gr1 1.2 ir1 VDG 0.6 ir2 gr2}
+set rs(holdp) {gh2 0.6 ih2 VDG 2.0 ih1 gh1}
+# MW1, 6u as four fingers of 1.5u
+set rs(writep) {VL1 1.5 w1n VDX 1.5 w1n VL1 1.5 w1n VDX 1.5 w1n VL1}
+set rs(driven) {gr1 0.6 ir1 RGND 0.3 ir2 gr2 0.3 KICK RGND 0.3 KICK gh2
+    0.3 ih2 RGND 1.0 ih1 gh1 0.5 KICK RGND 0.3 KICK gr1}
+# MH2 and MR2, 3u as two fingers of 1.5u each, then MT2 and MT1
+set rs(vl2) {VL2 1.5 gh2 VSS 1.5 gh2 VL2 1.5 gr2 RGX 1.5 gr2 VL2
+    1.0 SLP VS 1.0 SLP VL1}
+# MH1, 12u as eight fingers of 1.5u, and MR1, 10u as eight of 1.25u
+set rs(vl1) {VL1}
+foreach i {1 2 3 4} {lappend rs(vl1) 1.5 gh1 VSS 1.5 gh1 VL1}
+foreach i {1 2 3 4} {lappend rs(vl1) 1.25 gr1 RGX 1.25 gr1 VL1}
+set rs(ports) {SEL_N RPH WPH SLP KICK VL1 VL2 VS VDX RGX VDG VDD VSS RGND}
+set rs(width) 10.8
+set rs(gap) 0.7
+
+proc rowsrcplan {} {
+    global rs
+    set rows [list \
+        [rowplan nmos up [list [list 0.4 $rs(logicn)]] {{psd +0.95 VSS}} $rs(inner)] \
+        [rowplan pmos down [list [list 1.4 $rs(logicp)]] {{nsd +1.05 VDD}} $rs(inner)] \
+        [rowplan pmos up [list [list 0.4 $rs(readp)] [list +1.0 $rs(holdp)] \
+            [list +1.0 $rs(writep)]] {} $rs(inner)] \
+        [rowplan nmos down [list [list 0.4 $rs(driven)] [list +1.0 $rs(vl2)]] \
+            {{psd +0.95 VSS}} $rs(inner)] \
+        [rowplan nmos down [list [list 0.4 $rs(vl1)]] {{psd +0.95 VSS}} $rs(inner)]]
+    # VL1 and VL2 leave over the top channel, VDD joins the column in the
+    # channel of its well tap
+    set routed [route $rows {VL1 {5 5} VL2 {5 5} VDD {2 2}} 0.2 [expr {$rs(width) - 0.4}]]
+    return [list $rows $routed]
+}
+
+proc drawchain {type y side plan inner} {
+    set other [expr {$side eq "up" ? "down" : "up"}]
+    set offset [dict get $plan offset]
+    foreach gate [dict get $plan gates] {
+        lassign $gate xg w net r
+        if {$w >= 0.3 && $r > 0.19} {
+            mos $type $xg $y $w 0.13 gate_to_diffcont $r
+        } else {
+            mos $type $xg $y $w 0.13
+        }
+    }
+    foreach contact [dict get $plan contacts] {
+        lassign $contact x net
+        if {[lsearch -exact $inner $net] >= 0} {
+            node $x $y $other
+        } else {
+            dpin $x $y $other
+        }
+    }
+    foreach group [dict get $plan groups] {
+        foreach gate $group {
+            lassign $gate xg w
+            set yc [gate $xg $y $w 0.13 $side $offset]
+        }
+        if {[llength $group] > 1} {
+            bar [lindex $group 0 0] [lindex $group end 0] $yc
+        }
+        gvia [lindex $group [expr {[llength $group] / 2}] 0] $yc $side
+    }
+}
+
+# Draws rowsrc and returns its ports {name layer x y} and the y of VL1's exit
+proc rowsrc {} {
+    global rs
+    lassign [rowsrcplan] rows routed
+    newcell rowsrc
+    set rowy [dict get $routed rowy]
+    set lower [dict get $routed lower]
+    set upper [dict get $routed upper]
+    set lines [dict get $routed lines]
+    set n [llength $rows]
+
+    # devices, taps and wells
+    set wells {}
+    for {set r 0} {$r < $n} {incr r} {
+        set row [lindex $rows $r]
+        set y [lindex $rowy $r]
+        set type sg13_lv_[dict get $row type]
+        set side [dict get $row side]
+        set other [expr {$side eq "up" ? "down" : "up"}]
+        foreach plan [dict get $row chains] {
+            drawchain $type $y $side $plan $rs(inner)
+        }
+        foreach tap [dict get $row taps] {
+            lassign $tap kind x net
+            if {$kind eq "psd"} {
+                tap psd psc $x $y 0.66 0.16
+            } else {
+                tap nsd nsc $x $y
+            }
+            dpin $x $y $other
+        }
+        if {[dict get $row type] eq "pmos"} {
+            set half [expr {[dict get $row wmax] / 2.0 + 0.4}]
+            lappend wells [expr {$y - $half}] [expr {$y + $half}]
+            set last [lindex [dict get $row chains] end]
+            lappend right [lindex [dict get $last contacts] end 0]
+            foreach tap [dict get $row taps] {
+                lappend right [lindex $tap 1]
+            }
+        }
+    }
+    rect nwell -0.2 [tcl::mathfunc::min {*}$wells] \
+        [expr {[tcl::mathfunc::max {*}$right] + 0.5}] [tcl::mathfunc::max {*}$wells]
+
+    # tracks, and where each line lands
+    set c 0
+    set ends [dict create]
+    set ports [dict create]
+    foreach list [dict get $routed tracks] {
+        foreach item $list {
+            lassign $item net y x1 x2
+            set items {}
+            foreach pin [concat [dict get $lower $c] [dict get $upper $c]] {
+                lassign $pin pnet x r dy
+                if {$pnet eq $net} {
+                    lappend items [list pin $x [expr {[lindex $rowy $r] + $dy}]]
+                }
+            }
+            if {[dict exists $lines $net]} {
+                set x [lindex [dict get $lines $net] 0]
+                lappend items [list line $x]
+                dict lappend ends $net $y
+            }
+            track $y $items [list $x1 $x2]
+            if {$net in $rs(ports) && ![dict exists $ports $net]} {
+                dict set ports $net [list m3 [expr {$x1 + 0.1}] $y]
+            }
+        }
+        incr c
+    }
+
+    # VL1 and VL2 leave on metal3 to the column, one track pitch apart
+    global channel
+    set top [tcl::mathfunc::max {*}[lmap item [lindex [dict get $routed tracks] end] {lindex $item 1}]]
+    set yexit [snap [expr {$top + $channel(pitch)}]]
+    foreach net {VL1 VL2} {
+        set x [lindex [dict get $lines $net] 0]
+        track $yexit [list [list line $x]] [list [expr {$x - 0.145}] [expr {$rs(width) + $rs(gap) + 0.1}]]
+        dict lappend ends $net $yexit
+        set yexit [snap [expr {$yexit + $channel(pitch)}]]
+    }
+
+    dict for {net line} $lines {
+        set ys [dict get $ends $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        # long enough for metal4's minimum area with its pads
+        set short [expr {$y2 - $y1 < 0.43 ? (0.72 - ($y2 - $y1)) / 2.0 : 0}]
+        line [lindex $line 0] [expr {$y1 - $short}] [expr {$y2 + $short}]
+        if {$net in $rs(ports)} {
+            dict set ports $net [list m4 [lindex $line 0] [tcl::mathfunc::min {*}$ys]]
+        }
+    }
+    dict for {net place} $ports {
+        lassign $place layer x y
+        port $net $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    save rowsrc
+    return [list $ports [expr {$yexit - 2 * $channel(pitch)}]]
+}
+
 # the column: sense stage, colio and the array, bottom to top. The row 0
 # source driver goes at the left of row 0, where VL1_0 and VL2_0 end on
 # metal3 at x = 0.
@@ -621,6 +797,7 @@ if {[catch {
     celltap
     bitcell_check
     column
+    rowsrc
 } problem]} {
     puts stderr "colslice.tcl: $problem"
     exit 1
