@@ -759,6 +759,65 @@ proc rowsrc {} {
     return [list $ports [expr {$yexit - 2 * $channel(pitch)}]]
 }
 
+# ports of the column, in whichever cell holds it at the origin
+proc columnports {} {
+    global cell
+    for {set i 0} {$i < 16} {incr i} {
+        rowports $cell(y0) $i
+    }
+
+    # the periphery's, on its metal3 and metal4
+    set yc $cell(senseheight)
+    port PRE_N m3 0 [expr {$yc + 7.95}] 0.2 [expr {$yc + 8.15}]
+    port WE m3 0 [expr {$yc + 5.26}] 0.2 [expr {$yc + 5.46}]
+    port D m3 0.955 [expr {$yc + 7.13}] 1.155 [expr {$yc + 7.33}]
+    port SAE m3 0 13.76 0.2 13.96
+    port Q m3 0.125 11.89 0.325 12.09
+    foreach name {VDD VSS} {
+        set x [railx $name]
+        port $name m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2
+    }
+}
+
+# the slice: the column, and the row 0 source driver at its left, whose
+# VL1 and VL2 exits meet VL1_0 and VL2_0 at x = 0
+proc colslice {} {
+    global cell rs
+    lassign [rowsrc] ports yexit
+    newcell colslice
+    box values 0 0 0 0
+    getcell column child 0 0 parent 0 0
+    set dx [expr {-($rs(width) + $rs(gap))}]
+    set dy [snap [expr {$cell(y0) + $cell(tappitch) + 0.605 - $yexit}]]
+    getcell rowsrc child 0 0 parent ${dx}um ${dy}um
+    columnports
+
+    # VDD and VSS of the driver reach the column's rails on metal5
+    foreach name {VDD VSS} {
+        lassign [dict get $ports $name] layer x y
+        set x [expr {$x + $dx}]
+        set y [expr {$y + $dy}]
+        set rail [railx $name]
+        cut via4 m4 m5 $x $y
+        cut via4 m4 m5 $rail $y
+        rect m5 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$rail + 0.1}] [expr {$y + 0.15}]
+    }
+
+    set names {SEL_N SEL_N0 VL1 VL1_0 VL2 VL2_0}
+    dict for {name place} $ports {
+        if {$name in {VDD VSS VL1 VL2}} continue
+        lassign $place layer x y
+        if {[dict exists $names $name]} {
+            set name [dict get $names $name]
+        }
+        set x [expr {$x + $dx}]
+        set y [expr {$y + $dy}]
+        port $name $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    save colslice
+    gds write colslice.gds
+}
+
 # the column: sense stage, colio and the array, bottom to top. The row 0
 # source driver goes at the left of row 0, where VL1_0 and VL2_0 end on
 # metal3 at x = 0.
@@ -772,21 +831,9 @@ proc column {} {
     getcell colio child 0 0 parent 0 ${senseheight}um
     set y0 [expr {$senseheight + $colioheight}]
     cellarray $y0
-    for {set i 0} {$i < 16} {incr i} {
-        rowports $y0 $i
-    }
-
-    # ports of the periphery, on its metal3 and metal4
-    set yc $senseheight
-    port PRE_N m3 0 [expr {$yc + 7.95}] 0.2 [expr {$yc + 8.15}]
-    port WE m3 0 [expr {$yc + 5.26}] 0.2 [expr {$yc + 5.46}]
-    port D m3 0.955 [expr {$yc + 7.13}] 1.155 [expr {$yc + 7.33}]
-    port SAE m3 0 13.76 0.2 13.96
-    port Q m3 0.125 11.89 0.325 12.09
-    foreach name {VDD VSS} {
-        set x [railx $name]
-        port $name m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.2
-    }
+    set cell(y0) $y0
+    set cell(senseheight) $senseheight
+    columnports
     save column
     gds write column.gds
 }
@@ -797,7 +844,7 @@ if {[catch {
     celltap
     bitcell_check
     column
-    rowsrc
+    colslice
 } problem]} {
     puts stderr "colslice.tcl: $problem"
     exit 1
