@@ -44,19 +44,24 @@ build/ctrl/sram_ctrl.spice: build/ctrl/sram_ctrl.v enkfive/gatenet.py | $(PYTHON
 macro: all | $(PYTHON)
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/enkfivetsram.toml rw --corner tt
 
-# column slice layout, drawn by Magic in batch into build/layout
+# column slice layout (column and row 0 source driver), drawn by Magic in batch into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/column_schematic.spice
+layout: build/layout/column_schematic.spice build/layout/colslice_schematic.spice
 	cd build/layout && rm -f *.mag *.gds && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(abspath layout/colslice.tcl) </dev/null >magic.log 2>&1 || (tail -5 magic.log; exit 1)
 	! grep -i "error\|must be" build/layout/magic.log
 	test -s build/layout/column.mag
+	test -s build/layout/colslice.mag
 
-# the column as drawn: its leaves, without the estimated wire loads
+# the column and the slice as drawn: their leaves, without the estimated wire loads
 build/layout/column_schematic.spice: spice/column.spice build/xschem/bitcell5t.spice build/xschem/colio.spice build/xschem/sense.spice
 	mkdir -p build/layout
 	(sed '/cparasitic/d; /^\* wire loads/d' spice/column.spice; cat $(filter build/xschem/%,$^)) >$@
+
+build/layout/colslice_schematic.spice: spice/colslice.spice build/xschem/bitcell5t.spice build/xschem/colio.spice build/xschem/sense.spice build/xschem/rowsrc.spice
+	mkdir -p build/layout
+	(sed '/cparasitic/d; /^\* wire loads/d' spice/colslice.spice; cat $(filter build/xschem/%,$^)) >$@
 
 # bench stimulus, committed with its generator
 stimulus: | $(PYTHON)

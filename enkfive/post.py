@@ -159,6 +159,23 @@ def deviation(levels, clamp):
     return worst, 100 * worst / clamp
 
 
+def read_access(t, wl, q, sae, vdd, expected):
+    """Time from WL's 50% rise to Q's last crossing of vdd/2 towards expected, while SAE is high.
+
+    Q must start on the other side when WL crosses and end on the expected side when SAE
+    falls, so a latch that was never set to the complement cannot pass for a fast read.
+    """
+    t_wl = measure.cross(t, wl, vdd / 2, "rise", name="wl")
+    t_end = measure.cross(t, sae, vdd / 2, "fall", after=t_wl, name="sae")
+    want_high = bool(expected)
+    if (measure.value_at(t, q, t_wl, name="q") > vdd / 2) == want_high:
+        raise MeasureError(f"q is already {int(want_high)} when the wordline rises")
+    if (measure.value_at(t, q, t_end, name="q") > vdd / 2) != want_high:
+        raise MeasureError(f"q is not {int(want_high)} when SAE falls")
+    edge = "rise" if want_high else "fall"
+    return measure.cross(t, q, vdd / 2, edge, after=t_wl, before=t_end, which="last", name="q") - t_wl
+
+
 def per_bit(currents, shares=(), bits=16):
     """(sum of |own currents| + sum of |shared currents| / 16) / bits."""
     total = sum(abs(i) for i in currents) + sum(abs(i) for i in shares) / 16
@@ -469,10 +486,21 @@ def junction():
     _print("row_fwd_ua", worst * 1e6)
 
 
+def slice_read():
+    vdd = _vdd()
+    times = []
+    for bit in (0, 1):
+        wave = read_wrdata(_folder() / f"slice_read{bit}.txt", ["v(wl0)", "v(sae)", "v(q)"])
+        times.append(read_access(wave.time, wave["v(wl0)"], wave["v(q)"], wave["v(sae)"], vdd, bit))
+        _print(f"read{bit}_ns", _ns(times[-1]))
+    _print("access_ns", _ns(max(times)))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"rw": rw, "retention": retention, "access": access, "standby": standby, "powerup": powerup,
-               "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "junction": junction}
+               "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "junction": junction,
+               "slice_read": slice_read}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m enkfive.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -164,3 +164,70 @@ def test_quiet_mean_fails_on_garbled_input():
         post.quiet_mean(t, current, {"vl1": np.zeros_like(t)}, 0, 2e-6, "fast")
     with pytest.raises(MeasureError):
         post.quiet_mean(t, current, {"vl1": np.zeros_like(t)}, 0, 3e-6, 1e3)
+
+
+def read_wave(t, q_at, expected, wl_at=2e-9, sae_fall=8e-9):
+    wl = step(t, wl_at, True)
+    sae = step(t, wl_at, True) - step(t, sae_fall, True)
+    q = step(t, q_at, bool(expected))
+    return wl, q, sae
+
+
+def test_read_access_times_wordline_to_q():
+    t = np.linspace(0, 10e-9, 10001)
+    # WL crosses 50% at 2.025 ns, Q at 3.525 ns: 1.5 ns either way
+    for expected in (0, 1):
+        wl, q, sae = read_wave(t, 3.5e-9, expected)
+        assert post.read_access(t, wl, q, sae, VDD, expected) == pytest.approx(1.5e-9, abs=5e-12)
+
+
+def test_read_access_takes_the_last_crossing():
+    t = np.linspace(0, 10e-9, 10001)
+    wl, q, sae = read_wave(t, 3e-9, 0)
+    # a dip to 0 and back before the real fall at 5 ns
+    q = step(t, 3e-9, False) + step(t, 3.5e-9, True) - step(t, 5e-9, True)
+    assert post.read_access(t, wl, q, sae, VDD, 0) == pytest.approx(3e-9, abs=5e-12)
+
+
+def test_read_access_fails_on_a_preset_or_wrong_q():
+    t = np.linspace(0, 10e-9, 10001)
+    wl, q, sae = read_wave(t, 3e-9, 1)
+    # Q already at 1 when WL rises, or Q going the wrong way
+    with pytest.raises(MeasureError):
+        post.read_access(t, wl, np.full_like(t, VDD), sae, VDD, 1)
+    with pytest.raises(MeasureError):
+        post.read_access(t, wl, q, sae, VDD, 0)
+    # Q late, after SAE falls
+    wl, q, sae = read_wave(t, 9e-9, 1)
+    with pytest.raises(MeasureError):
+        post.read_access(t, wl, q, sae, VDD, 1)
+
+
+def write_slice_read(folder, q_at):
+    t = np.linspace(0, 10e-9, 2001)
+    for bit in (0, 1):
+        wl, q, sae = read_wave(t, q_at[bit], bit)
+        rows = "\n".join(f"{a:.6e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(t, wl, sae, q))
+        (folder / f"slice_read{bit}.txt").write_text("time v(wl0) v(sae) v(q)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("q_at, read0, read1", [((3e-9, 4e-9), 1.0, 2.0), ((4e-9, 3e-9), 2.0, 1.0)])
+def test_slice_read_prints_the_worse_read(tmp_path, monkeypatch, capsys, q_at, read0, read1):
+    write_slice_read(tmp_path, q_at)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["slice_read"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["read0_ns"]) == pytest.approx(read0, abs=0.02)
+    assert float(figures["read1_ns"]) == pytest.approx(read1, abs=0.02)
+    assert float(figures["access_ns"]) == pytest.approx(2.0, abs=0.02)
+
+
+def test_slice_read_fails_on_missing_or_garbled_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_slice_read(tmp_path, (3e-9, 4e-9))
+    (tmp_path / "slice_read1.txt").unlink()
+    assert post.main(["slice_read"]) == 1
+    (tmp_path / "slice_read1.txt").write_text("time v(wl0) v(sae) v(q)\n0 0 0\n")
+    assert post.main(["slice_read"]) == 1
