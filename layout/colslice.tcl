@@ -589,16 +589,16 @@ proc sense {} {
 set rs(inner) {nr na nb nc nw}
 set rs(logicn) {r1n 0.3 sel nr 0.3 RPH VSS 0.3 SEL_N sel 0.3 SLP VSS
     0.4 RPH na 0.4 sel ir1 0.3 SLP VSS 0.3 WPH nb 0.3 sel ir2 0.3 SLP VSS
-    0.6 w1n nc 0.6 r1n ih1 0.3 SLP VSS 0.3 w1n ih2 0.3 SLP VSS
+    1.0 w1n nc 1.0 r1n ih1 0.3 SLP VSS 0.3 w1n ih2 0.3 SLP VSS
     0.3 WPH nw 0.3 sel w1n}
-set rs(logicp) {sel 0.6 SEL_N VDG 0.5 sel r1n 0.5 RPH VDG 0.5 sel w1n
+set rs(logicp) {sel 0.6 SEL_N VDG 0.5 sel r1n 0.8 RPH VDG 0.5 sel w1n
     0.5 WPH VDG 0.6 sel ir1 0.6 RPH VDG 0.4 sel ir2 0.4 WPH VDG
     0.8 r1n ih1 0.8 w1n VDG 0.6 w1n ih2}
 set rs(readp) {gr1 1.2 ir1 VDG 0.6 ir2 gr2}
 set rs(holdp) {gh2 0.6 ih2 VDG 2.0 ih1 gh1}
 # MW1, 6u as four fingers of 1.5u
 set rs(writep) {VL1 1.5 w1n VDX 1.5 w1n VL1 1.5 w1n VDX 1.5 w1n VL1}
-set rs(driven) {gr1 0.6 ir1 RGND 0.3 ir2 gr2 0.3 KICK RGND 0.3 KICK gh2
+set rs(driven) {gr1 0.3 ir1 RGND 0.3 ir2 gr2 0.3 KICK RGND 0.3 KICK gh2
     0.3 ih2 RGND 1.0 ih1 gh1 0.5 KICK RGND 0.3 KICK gr1}
 # MH2 and MR2, 3u as two fingers of 1.5u each, then MT2 and MT1
 set rs(vl2) {VL2 1.5 gh2 VSS 1.5 gh2 VL2 1.5 gr2 RGX 1.5 gr2 VL2
