@@ -818,9 +818,8 @@ proc colslice {} {
     gds write colslice.gds
 }
 
-# the column: sense stage, colio and the array, bottom to top. The row 0
-# source driver goes at the left of row 0, where VL1_0 and VL2_0 end on
-# metal3 at x = 0.
+# the column: sense stage, colio and the array, bottom to top. Row lines end
+# on metal3 at x = 0, where colslice meets VL1_0 and VL2_0 with rowsrc.
 proc column {} {
     global cell
     set senseheight [sense]

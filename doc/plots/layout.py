@@ -7,8 +7,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# NWell, Activ, GatPoly, Cont, Metal1 to Metal4 and their vias
-SHOWN = {(31, 0), (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)}
+# NWell, Activ, GatPoly, Cont, Metal1 to Metal5 and their vias
+SHOWN = {(31, 0), (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)}
 
 
 def render(gds, png, width, height, cell=None, turn=False):
