@@ -12,7 +12,7 @@ XSCHEM_HOME := build/xschem/home
 
 .PHONY: all netlists ctrl stimulus decks macro test clean r4 layout
 
-all: netlists ctrl
+all: netlists ctrl layout
 
 # Python for the measurement code, the bench scripts and the tests
 $(VENV)/bin/python:

@@ -1,8 +1,8 @@
 * start states: the high node of every cell, the low node follows its source
-.ic v(xdut.xslice.xcell0.b)={vdd} v(xdut.xslice.xcell1.b)={vdd} v(xdut.xslice.xcell2.b)={vdd} v(xdut.xslice.xcell3.b)={vdd}
-.ic v(xdut.xslice.xcell4.b)={vdd} v(xdut.xslice.xcell5.b)={vdd} v(xdut.xslice.xcell6.b)={vdd} v(xdut.xslice.xcell7.b)={vdd}
-.ic v(xdut.xslice.xcell8.b)={vdd} v(xdut.xslice.xcell9.b)={vdd} v(xdut.xslice.xcell10.b)={vdd} v(xdut.xslice.xcell11.b)={vdd}
-.ic v(xdut.xslice.xcell12.b)={vdd} v(xdut.xslice.xcell13.b)={vdd} v(xdut.xslice.xcell14.b)={vdd} v(xdut.xslice.xcell15.b)={vdd}
+.ic v(xdut.xslice.xcell0_b)={vdd} v(xdut.xslice.xcell1_b)={vdd} v(xdut.xslice.xcell2_b)={vdd} v(xdut.xslice.xcell3_b)={vdd}
+.ic v(xdut.xslice.xcell4_b)={vdd} v(xdut.xslice.xcell5_b)={vdd} v(xdut.xslice.xcell6_b)={vdd} v(xdut.xslice.xcell7_b)={vdd}
+.ic v(xdut.xslice.xcell8_b)={vdd} v(xdut.xslice.xcell9_b)={vdd} v(xdut.xslice.xcell10_b)={vdd} v(xdut.xslice.xcell11_b)={vdd}
+.ic v(xdut.xslice.xcell12_b)={vdd} v(xdut.xslice.xcell13_b)={vdd} v(xdut.xslice.xcell14_b)={vdd} v(xdut.xslice.xcell15_b)={vdd}
 .ic v(xdut.xcol1.xcell0.b)={vdd} v(xdut.xcol1.xcell1.b)={vdd} v(xdut.xcol1.xcell2.b)={vdd} v(xdut.xcol1.xcell3.b)={vdd}
 .ic v(xdut.xcol1.xcell4.b)={vdd} v(xdut.xcol1.xcell5.b)={vdd} v(xdut.xcol1.xcell6.b)={vdd} v(xdut.xcol1.xcell7.b)={vdd}
 .ic v(xdut.xcol1.xcell8.b)={vdd} v(xdut.xcol1.xcell9.b)={vdd} v(xdut.xcol1.xcell10.b)={vdd} v(xdut.xcol1.xcell11.b)={vdd}

@@ -410,7 +410,7 @@ def powerup():
 
 def leakage():
     vdd = _vdd()
-    cells = [f"v(xslice.xcell{r}.{n})" for r in range(16) for n in "ab"]
+    cells = [f"v(xslice.xcell{r}_{n})" for r in range(16) for n in "ab"]
     currents = [name for group in BLOCKS.values() for name in group]
     nodes = ["v(vl1_0)", "v(vl2_0)", "v(vl1_8)", "v(vs)", "v(vr)", "v(vdg)"]
     wave = read_wrdata(_folder() / "leakage.txt", currents + nodes + cells)
@@ -418,7 +418,7 @@ def leakage():
 
     # every slice cell must hold its state
     for r in range(16):
-        a, b = point[f"v(xslice.xcell{r}.a)"], point[f"v(xslice.xcell{r}.b)"]
+        a, b = point[f"v(xslice.xcell{r}_a)"], point[f"v(xslice.xcell{r}_b)"]
         if abs(a - b) < 0.5 * vdd:
             raise MeasureError(f"slice cell {r} lost its state: A {a:.3f} V, B {b:.3f} V")
     for name in currents:

@@ -139,9 +139,11 @@ def read_expect(path):
     return reads
 
 
-def cell_path(row, bit):
-    column = "xslice" if bit == 0 else f"xcol{bit}"
-    return f"xdut.{column}.xcell{row}"
+def cell_node(row, bit, node):
+    """A cell's inner node. The slice is an extracted layout, whose inner nets are flat names."""
+    if bit == 0:
+        return f"xdut.xslice.xcell{row}_{node}"
+    return f"xdut.xcol{bit}.xcell{row}.{node}"
 
 
 def ic_text(words, title, q=None):
@@ -159,14 +161,18 @@ def ic_text(words, title, q=None):
     for row in range(16):
         for bit in range(WIDTH):
             node = "a" if words[row] >> bit & 1 else "b"
-            lines.append(f".ic v({cell_path(row, bit)}.{node})={{vdd}}")
+            lines.append(f".ic v({cell_node(row, bit, node)})={{vdd}}")
     # replica cells alternate their held node, as in macro_ic.spice
     lines += [f".ic v(xdut.xrcell{row}.{'b' if row % 2 == 0 else 'a'})={{vdd}}" for row in range(8)]
     if q is not None:
         for bit in range(WIDTH):
-            column = "xslice" if bit == 0 else f"xcol{bit}"
-            node = f"q{bit}" if q >> bit & 1 else f"xdut.{column}.xsense.z"
-            lines.append(f".ic v({node})={{vdd}}")
+            # the slice's latch node has no name in the extracted layout, so its Q is set low
+            if q >> bit & 1:
+                lines.append(f".ic v(q{bit})={{vdd}}")
+            elif bit == 0:
+                lines.append(".ic v(q0)=0")
+            else:
+                lines.append(f".ic v(xdut.xcol{bit}.xsense.z)={{vdd}}")
     return "\n".join(lines) + "\n"
 
 

@@ -127,12 +127,12 @@ def test_standby_exit_reads_follow_the_complement():
 
 def test_ic_text_sets_the_high_node():
     text = stimulus.ic_text({row: 0x0001 if row == 3 else 0 for row in range(16)}, "x")
-    assert ".ic v(xdut.xslice.xcell3.a)={vdd}" in text
+    assert ".ic v(xdut.xslice.xcell3_a)={vdd}" in text
     assert ".ic v(xdut.xcol1.xcell3.b)={vdd}" in text
-    assert ".ic v(xdut.xslice.xcell4.b)={vdd}" in text
+    assert ".ic v(xdut.xslice.xcell4_b)={vdd}" in text
     assert text.count(".ic") == 16 * 16 + 8
     latched = stimulus.ic_text({row: 0 for row in range(16)}, "x", q=0x0002)
-    assert ".ic v(q1)={vdd}" in latched and ".ic v(xdut.xslice.xsense.z)={vdd}" in latched
+    assert ".ic v(q1)={vdd}" in latched and ".ic v(q0)=0" in latched
     with pytest.raises(MeasureError):
         stimulus.ic_text({0: 0}, "x")
     with pytest.raises(MeasureError):

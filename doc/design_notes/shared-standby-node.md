@@ -1,0 +1,40 @@
+# Shared standby node
+
+## What failed
+
+In the first macro each row clamped its own sources on a pair of minimum NMOS diodes, and the standby level was wherever the cells' leakage balanced those diodes. That current spans decades over the corners. At ss_cold and sf_cold the row leaks well under a picoampere a cell, so the level was set by the simulator's gmin (169 mV in one run, 590 mV in another). The kick aimed at a replica row that settled as slowly as the rows it corrected, and its follower had no headroom at 1.08 V (standby_entry 37% at ss_cold). With mismatch the rows' own clamps spread wider than the 10% window. rowsrc's gate drivers ran from VDD to RGND through standby, so an off PMOS of up to 2 um held 1.52 V and the slice leaked 4130 pA per bit at ff_hot.
+
+## The design now
+
+All sixteen rows share one node, VS. In standby each row ties VL1 and VL2 to VS through MT1 and MT2 (1 um, gate SLP), and its switches are off with their gates at RGND. srcref holds VS with a designed level:
+
+- 32 clamp units, each a diode-connected PMOS of 0.25/4 um from VS to VSS (gate and drain at VSS, body at VDD).
+- A bias current of a few nanoamperes from a stack of twelve 0.15/100 um PMOS with their gates at VS, split 32 to 1 by a row of 0.15/1 um PMOS whose gates sit on VR. VS gets 32 parts and VR one.
+- VR is the replica: eight cells with BL at VDD, WL low and both sources on VR, plus one clamp unit. It is loaded as one thirty-second of the array with its clamp, so VR and VS settle to the same level, and VR is the kick's target.
+
+The clamp then carries most of the bias, and the cells only shift the level. The level moves from 0.33 V to 0.39 V over the corners in the prototype, against 0.17 V to 0.59 V before. The DC level of VR lies within 4 mV of VS at every corner, and the leakage bench prints both (VS 332.2 mV, VR 334.7 mV at ff_hot, schematic, leakage run).
+
+The kick drives the rows from their active levels to VR in the entry cycle. MKS charges K, the follower MKF (gate on VR) holds K one threshold above VR, and MK1 and MK2 pull VS down towards VR while the mirror MFD and MK3 sinks the rows that sit above it. The kick lasts about 14 ns (delaylines kick chain, 5.2 um long stages).
+
+## Why a PMOS clamp
+
+The plan asks for a clamp at a diode-connected NMOS threshold. An NMOS diode gave 0.26 V at ff_hot and 0.44 V at ss_cold in the prototype, while the PMOS unit with its body at VDD gives a flat 0.33 V to 0.39 V, because its body effect rises with the level it clamps. This is a change to the plan, and the README's block table lists the clamp as it is built.
+
+## Gating the periphery
+
+The shared header MGA and MGB feeds VDG, which is VDD in active mode and 0 V in standby. rowsrc's logic and gate drivers, the last two stages of each wldrv and the dummy wordline cells sit on VDG. Every held node is still driven in standby: switch gates sit at RGND through the drivers' NMOS, WL is held low by the wordline NMOS, and SEL_N stays high from the decoder on VDD. The design note on oxide voltage gives the voltages that result.
+
+| Figure at ff_hot (schematic, leakage run) | Value |
+|---|---|
+| Slice standby current per bit (the specification's row) | 379 pA |
+| Slice alone (VDD and RGND) | 4.14 nA |
+| Shared reference and replica (VDD and RGND), sixteenth counted | 30.9 nA |
+| Whole macro per bit, every block | 3572 pA |
+| of which the controller | 2555 pA |
+| of which the delay lines | 382 pA |
+
+The controller (654 nA at ff_hot) and the delay lines (98 nA) are not gated. They stand in the pending list under the whole macro's row.
+
+## Start-up
+
+VR starts from 0 V at power-up and charges through its one bias unit, so at the cold corners it needs far longer than the 140 ns between the supply ramp and the first entry of the powerup bench. The reset holds VR to VS through a three-device NMOS short, so VR follows the strongly biased VS during reset and only has to fall the last tens of millivolts after it.
