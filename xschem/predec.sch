@@ -4,201 +4,311 @@ K {}
 V {}
 S {}
 E {}
-T {2-to-4 predecoder, active-high outputs} 40 -560 0 0 0.3 0.3 {}
-T {input inverters} 200 -450 0 0 0.25 0.25 {}
-T {input inverter, drives two NAND2 inputs} 300 -380 0 0 0.15 0.15 {}
-T {input inverter} 300 -270 0 0 0.15 0.15 {}
-T {input inverter, drives two NAND2 inputs} 720 -380 0 0 0.15 0.15 {}
-T {input inverter} 720 -270 0 0 0.15 0.15 {}
-T {P0 decode} 1040 -450 0 0 0.25 0.25 {}
-T {NAND2 pull-up, one on is enough} 1140 -380 0 0 0.15 0.15 {}
-T {NAND2 pull-up} 1140 -270 0 0 0.15 0.15 {}
-T {two in series, drives the output inverter} 1140 -160 0 0 0.15 0.15 {}
-T {two in series, drives the output inverter} 1140 -50 0 0 0.15 0.15 {}
-T {L=0.2 quarters the off current, three of four off in standby} 1140 60 0 0 0.15 0.15 {}
-T {drives 4 NAND3 inputs and 10 fF of wire} 1140 170 0 0 0.15 0.15 {}
-T {P1 decode} 1460 -450 0 0 0.25 0.25 {}
-T {NAND2 pull-up, one on is enough} 1560 -380 0 0 0.15 0.15 {}
-T {NAND2 pull-up} 1560 -270 0 0 0.15 0.15 {}
-T {two in series, drives the output inverter} 1560 -160 0 0 0.15 0.15 {}
-T {two in series, drives the output inverter} 1560 -50 0 0 0.15 0.15 {}
-T {L=0.2 quarters the off current, three of four off in standby} 1560 60 0 0 0.15 0.15 {}
-T {drives 4 NAND3 inputs and 10 fF of wire} 1560 170 0 0 0.15 0.15 {}
-T {P2 decode} 1880 -450 0 0 0.25 0.25 {}
-T {NAND2 pull-up, one on is enough} 1980 -380 0 0 0.15 0.15 {}
-T {NAND2 pull-up} 1980 -270 0 0 0.15 0.15 {}
-T {two in series, drives the output inverter} 1980 -160 0 0 0.15 0.15 {}
-T {two in series, drives the output inverter} 1980 -50 0 0 0.15 0.15 {}
-T {L=0.2 quarters the off current, three of four off in standby} 1980 60 0 0 0.15 0.15 {}
-T {drives 4 NAND3 inputs and 10 fF of wire} 1980 170 0 0 0.15 0.15 {}
-T {P3 decode} 2300 -450 0 0 0.25 0.25 {}
-T {NAND2 pull-up, one on is enough} 2400 -380 0 0 0.15 0.15 {}
-T {NAND2 pull-up} 2400 -270 0 0 0.15 0.15 {}
-T {two in series, drives the output inverter} 2400 -160 0 0 0.15 0.15 {}
-T {two in series, drives the output inverter} 2400 -50 0 0 0.15 0.15 {}
-T {L=0.2 quarters the off current, three of four off in standby} 2400 60 0 0 0.15 0.15 {}
-T {drives 4 NAND3 inputs and 10 fF of wire} 2400 170 0 0 0.15 0.15 {}
-T {predecode wire to 4 rows} 280 290 0 0 0.15 0.15 {}
-T {predecode wire to 4 rows} 700 290 0 0 0.15 0.15 {}
-T {predecode wire to 4 rows} 1120 290 0 0 0.15 0.15 {}
-T {predecode wire to 4 rows} 1540 290 0 0 0.15 0.15 {}
-C {ipin.sym} 60 -500 0 0 {name=p1 lab=A0}
-C {ipin.sym} 60 -480 0 0 {name=p2 lab=A1}
-C {opin.sym} 60 -460 0 0 {name=p3 lab=P0}
-C {opin.sym} 60 -440 0 0 {name=p4 lab=P1}
-C {opin.sym} 60 -420 0 0 {name=p5 lab=P2}
-C {opin.sym} 60 -400 0 0 {name=p6 lab=P3}
-C {iopin.sym} 60 -380 0 0 {name=p7 lab=VDD}
-C {iopin.sym} 60 -360 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -370 0 0 {name=MPI0 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 -400 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 220 -370 0 0 {name=l2 lab=A0}
-C {lab_pin.sym} 260 -370 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 260 -340 0 1 {name=l4 lab=A0_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -260 0 0 {name=MNI0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -290 0 1 {name=l5 lab=A0_N}
-C {lab_pin.sym} 220 -260 0 0 {name=l6 lab=A0}
-C {lab_pin.sym} 260 -260 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 260 -230 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -370 0 0 {name=MPI1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -400 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 640 -370 0 0 {name=l10 lab=A1}
-C {lab_pin.sym} 680 -370 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 680 -340 0 1 {name=l12 lab=A1_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -260 0 0 {name=MNI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 -290 0 1 {name=l13 lab=A1_N}
-C {lab_pin.sym} 640 -260 0 0 {name=l14 lab=A1}
-C {lab_pin.sym} 680 -260 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 680 -230 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -370 0 0 {name=MPN0A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 -400 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1060 -370 0 0 {name=l18 lab=A1_N}
-C {lab_pin.sym} 1100 -370 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1100 -340 0 1 {name=l20 lab=P0_N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -260 0 0 {name=MPN0B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 -290 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 1060 -260 0 0 {name=l22 lab=A0_N}
-C {lab_pin.sym} 1100 -260 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 1100 -230 0 1 {name=l24 lab=P0_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -150 0 0 {name=MNN0A l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -180 0 1 {name=l25 lab=P0_N}
-C {lab_pin.sym} 1060 -150 0 0 {name=l26 lab=A1_N}
-C {lab_pin.sym} 1100 -150 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1100 -120 0 1 {name=l28 lab=nand0_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -40 0 0 {name=MNN0B l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 -70 0 1 {name=l29 lab=nand0_1}
-C {lab_pin.sym} 1060 -40 0 0 {name=l30 lab=A0_N}
-C {lab_pin.sym} 1100 -40 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1100 -10 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 70 0 0 {name=MPO0 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 40 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1060 70 0 0 {name=l34 lab=P0_N}
-C {lab_pin.sym} 1100 70 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 1100 100 0 1 {name=l36 lab=P0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 180 0 0 {name=MNO0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 150 0 1 {name=l37 lab=P0}
-C {lab_pin.sym} 1060 180 0 0 {name=l38 lab=P0_N}
-C {lab_pin.sym} 1100 180 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 1100 210 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -370 0 0 {name=MPN1A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -400 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1480 -370 0 0 {name=l42 lab=A1_N}
-C {lab_pin.sym} 1520 -370 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 1520 -340 0 1 {name=l44 lab=P1_N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -260 0 0 {name=MPN1B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -290 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 1480 -260 0 0 {name=l46 lab=A0}
-C {lab_pin.sym} 1520 -260 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 1520 -230 0 1 {name=l48 lab=P1_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MNN1A l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -180 0 1 {name=l49 lab=P1_N}
-C {lab_pin.sym} 1480 -150 0 0 {name=l50 lab=A1_N}
-C {lab_pin.sym} 1520 -150 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 1520 -120 0 1 {name=l52 lab=nand1_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -40 0 0 {name=MNN1B l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -70 0 1 {name=l53 lab=nand1_1}
-C {lab_pin.sym} 1480 -40 0 0 {name=l54 lab=A0}
-C {lab_pin.sym} 1520 -40 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 1520 -10 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 70 0 0 {name=MPO1 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 40 0 1 {name=l57 lab=VDD}
-C {lab_pin.sym} 1480 70 0 0 {name=l58 lab=P1_N}
-C {lab_pin.sym} 1520 70 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 1520 100 0 1 {name=l60 lab=P1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 180 0 0 {name=MNO1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 150 0 1 {name=l61 lab=P1}
-C {lab_pin.sym} 1480 180 0 0 {name=l62 lab=P1_N}
-C {lab_pin.sym} 1520 180 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1520 210 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -370 0 0 {name=MPN2A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 -400 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 1900 -370 0 0 {name=l66 lab=A1}
-C {lab_pin.sym} 1940 -370 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1940 -340 0 1 {name=l68 lab=P2_N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -260 0 0 {name=MPN2B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 -290 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 1900 -260 0 0 {name=l70 lab=A0_N}
-C {lab_pin.sym} 1940 -260 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 1940 -230 0 1 {name=l72 lab=P2_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -150 0 0 {name=MNN2A l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -180 0 1 {name=l73 lab=P2_N}
-C {lab_pin.sym} 1900 -150 0 0 {name=l74 lab=A1}
-C {lab_pin.sym} 1940 -150 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1940 -120 0 1 {name=l76 lab=nand2_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -40 0 0 {name=MNN2B l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -70 0 1 {name=l77 lab=nand2_1}
-C {lab_pin.sym} 1900 -40 0 0 {name=l78 lab=A0_N}
-C {lab_pin.sym} 1940 -40 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1940 -10 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 70 0 0 {name=MPO2 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 40 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 1900 70 0 0 {name=l82 lab=P2_N}
-C {lab_pin.sym} 1940 70 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1940 100 0 1 {name=l84 lab=P2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 180 0 0 {name=MNO2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 150 0 1 {name=l85 lab=P2}
-C {lab_pin.sym} 1900 180 0 0 {name=l86 lab=P2_N}
-C {lab_pin.sym} 1940 180 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1940 210 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -370 0 0 {name=MPN3A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 -400 0 1 {name=l89 lab=VDD}
-C {lab_pin.sym} 2320 -370 0 0 {name=l90 lab=A1}
-C {lab_pin.sym} 2360 -370 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 2360 -340 0 1 {name=l92 lab=P3_N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -260 0 0 {name=MPN3B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 -290 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 2320 -260 0 0 {name=l94 lab=A0}
-C {lab_pin.sym} 2360 -260 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 2360 -230 0 1 {name=l96 lab=P3_N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -150 0 0 {name=MNN3A l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 -180 0 1 {name=l97 lab=P3_N}
-C {lab_pin.sym} 2320 -150 0 0 {name=l98 lab=A1}
-C {lab_pin.sym} 2360 -150 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 2360 -120 0 1 {name=l100 lab=nand3_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -40 0 0 {name=MNN3B l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 -70 0 1 {name=l101 lab=nand3_1}
-C {lab_pin.sym} 2320 -40 0 0 {name=l102 lab=A0}
-C {lab_pin.sym} 2360 -40 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 2360 -10 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 70 0 0 {name=MPO3 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2360 40 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 2320 70 0 0 {name=l106 lab=P3_N}
-C {lab_pin.sym} 2360 70 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 2360 100 0 1 {name=l108 lab=P3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 180 0 0 {name=MNO3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 150 0 1 {name=l109 lab=P3}
-C {lab_pin.sym} 2320 180 0 0 {name=l110 lab=P3_N}
-C {lab_pin.sym} 2360 180 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 2360 210 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 300 0 0 {name=CP0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 240 270 0 1 {name=l113 lab=P0}
-C {lab_pin.sym} 240 330 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 660 300 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 660 270 0 1 {name=l115 lab=P1}
-C {lab_pin.sym} 660 330 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 300 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1080 270 0 1 {name=l117 lab=P2}
-C {lab_pin.sym} 1080 330 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 300 0 0 {name=CP3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 270 0 1 {name=l119 lab=P3}
-C {lab_pin.sym} 1500 330 0 1 {name=l120 lab=VSS}
+T {2-to-4 predecoder, active-high outputs} 40 -240 0 0 0.3 0.3 {}
+T {input inverters} 160 -150 0 0 0.25 0.25 {}
+T {MPI1: 0.45/0.13, input inverter,
+drives two NAND2 inputs} 350 20 0 0 0.2 0.2 {}
+T {MNI1: 0.3/0.13,
+input inverter} 350 250 0 0 0.2 0.2 {}
+T {MPI0: 0.45/0.13, input inverter,
+drives two NAND2 inputs} 750 20 0 0 0.2 0.2 {}
+T {MNI0: 0.3/0.13,
+input inverter} 750 250 0 0 0.2 0.2 {}
+T {P0 decode} 1060 -150 0 0 0.25 0.25 {}
+T {MPN0A, MPN0B: 0.3/0.13, NAND2
+pull-up, one on is enough} 1410 20 0 0 0.2 0.2 {}
+T {MNN0A, MNN0B: 0.4/0.13, two in
+series, drive the output inverter} 1410 240 0 0 0.2 0.2 {}
+T {MPO0: 0.8/0.2, L=0.2 quarters the
+off current, three of four
+off in standby} 1750 15 0 0 0.2 0.2 {}
+T {MNO0: 0.4/0.13, drives 4 NAND3
+inputs and 10 fF of wire} 1750 250 0 0 0.2 0.2 {}
+T {CP0: 10 fF, predecode
+wire to 4 rows} 1750 320 0 0 0.2 0.2 {}
+T {P1 decode} 1960 -150 0 0 0.25 0.25 {}
+T {MPN1A, MPN1B: 0.3/0.13, NAND2
+pull-up, one on is enough} 2310 20 0 0 0.2 0.2 {}
+T {MNN1A, MNN1B: 0.4/0.13, two in
+series, drive the output inverter} 2310 240 0 0 0.2 0.2 {}
+T {MPO1: 0.8/0.2, L=0.2 quarters the
+off current, three of four
+off in standby} 2650 15 0 0 0.2 0.2 {}
+T {MNO1: 0.4/0.13, drives 4 NAND3
+inputs and 10 fF of wire} 2650 250 0 0 0.2 0.2 {}
+T {CP1: 10 fF, predecode
+wire to 4 rows} 2650 320 0 0 0.2 0.2 {}
+T {P2 decode} 2860 -150 0 0 0.25 0.25 {}
+T {MPN2A, MPN2B: 0.3/0.13, NAND2
+pull-up, one on is enough} 3210 20 0 0 0.2 0.2 {}
+T {MNN2A, MNN2B: 0.4/0.13, two in
+series, drive the output inverter} 3210 240 0 0 0.2 0.2 {}
+T {MPO2: 0.8/0.2, L=0.2 quarters the
+off current, three of four
+off in standby} 3550 15 0 0 0.2 0.2 {}
+T {MNO2: 0.4/0.13, drives 4 NAND3
+inputs and 10 fF of wire} 3550 250 0 0 0.2 0.2 {}
+T {CP2: 10 fF, predecode
+wire to 4 rows} 3550 320 0 0 0.2 0.2 {}
+T {P3 decode} 3760 -150 0 0 0.25 0.25 {}
+T {MPN3A, MPN3B: 0.3/0.13, NAND2
+pull-up, one on is enough} 4110 20 0 0 0.2 0.2 {}
+T {MNN3A, MNN3B: 0.4/0.13, two in
+series, drive the output inverter} 4110 240 0 0 0.2 0.2 {}
+T {MPO3: 0.8/0.2, L=0.2 quarters the
+off current, three of four
+off in standby} 4450 15 0 0 0.2 0.2 {}
+T {MNO3: 0.4/0.13, drives 4 NAND3
+inputs and 10 fF of wire} 4450 250 0 0 0.2 0.2 {}
+T {CP3: 10 fF, predecode
+wire to 4 rows} 4450 320 0 0 0.2 0.2 {}
+N 40 0 4360 0 {lab=VDD}
+N 40 560 4430 560 {lab=VSS}
+N 260 50 260 0 {lab=VDD}
+N 260 80 270 80 {lab=VDD}
+N 270 80 270 50 {lab=VDD}
+N 270 50 260 50 {lab=VDD}
+N 260 250 260 560 {lab=VSS}
+N 260 220 270 220 {lab=VSS}
+N 270 220 270 250 {lab=VSS}
+N 270 250 260 250 {lab=VSS}
+N 220 80 200 80 {lab=A1}
+N 200 80 200 220 {lab=A1}
+N 200 220 220 220 {lab=A1}
+N 260 110 260 190 {lab=A1_N}
+N 200 220 200 400 {lab=A1}
+N 260 150 300 150 {lab=A1_N}
+N 300 150 300 430 {lab=A1_N}
+N 660 50 660 0 {lab=VDD}
+N 660 80 670 80 {lab=VDD}
+N 670 80 670 50 {lab=VDD}
+N 670 50 660 50 {lab=VDD}
+N 660 250 660 560 {lab=VSS}
+N 660 220 670 220 {lab=VSS}
+N 670 220 670 250 {lab=VSS}
+N 670 250 660 250 {lab=VSS}
+N 620 80 600 80 {lab=A0}
+N 600 80 600 220 {lab=A0}
+N 600 220 620 220 {lab=A0}
+N 660 110 660 190 {lab=A0_N}
+N 600 220 600 460 {lab=A0}
+N 660 150 700 150 {lab=A0_N}
+N 700 150 700 490 {lab=A0_N}
+N 60 400 3760 400 {lab=A1}
+N 300 430 1960 430 {lab=A1_N}
+N 60 460 3800 460 {lab=A0}
+N 700 490 2900 490 {lab=A0_N}
+N 1160 50 1160 0 {lab=VDD}
+N 1160 80 1170 80 {lab=VDD}
+N 1170 80 1170 50 {lab=VDD}
+N 1170 50 1160 50 {lab=VDD}
+N 1320 50 1320 0 {lab=VDD}
+N 1320 80 1330 80 {lab=VDD}
+N 1330 80 1330 50 {lab=VDD}
+N 1330 50 1320 50 {lab=VDD}
+N 1320 350 1320 560 {lab=VSS}
+N 1320 320 1330 320 {lab=VSS}
+N 1330 320 1330 350 {lab=VSS}
+N 1330 350 1320 350 {lab=VSS}
+N 1320 220 1330 220 {lab=VSS}
+N 1330 220 1330 320 {lab=VSS}
+N 1160 110 1160 150 {lab=P0_N}
+N 1160 150 1320 150 {lab=P0_N}
+N 1320 110 1320 190 {lab=P0_N}
+N 1320 250 1320 290 {lab=nand0_1}
+N 1280 80 1260 80 {lab=A1_N}
+N 1260 80 1260 220 {lab=A1_N}
+N 1120 80 1100 80 {lab=A0_N}
+N 1100 80 1100 320 {lab=A0_N}
+N 1100 320 1280 320 {lab=A0_N}
+N 1100 320 1100 490 {lab=A0_N}
+N 1060 430 1060 220 {lab=A1_N}
+N 1060 220 1280 220 {lab=A1_N}
+N 1660 50 1660 0 {lab=VDD}
+N 1660 80 1670 80 {lab=VDD}
+N 1670 80 1670 50 {lab=VDD}
+N 1670 50 1660 50 {lab=VDD}
+N 1660 250 1660 560 {lab=VSS}
+N 1660 220 1670 220 {lab=VSS}
+N 1670 220 1670 250 {lab=VSS}
+N 1670 250 1660 250 {lab=VSS}
+N 1620 80 1600 80 {lab=P0_N}
+N 1600 80 1600 220 {lab=P0_N}
+N 1600 220 1620 220 {lab=P0_N}
+N 1660 110 1660 190 {lab=P0}
+N 1320 150 1600 150 {lab=P0_N}
+N 1660 150 1840 150 {lab=P0}
+N 1730 210 1730 560 {lab=VSS}
+N 2060 50 2060 0 {lab=VDD}
+N 2060 80 2070 80 {lab=VDD}
+N 2070 80 2070 50 {lab=VDD}
+N 2070 50 2060 50 {lab=VDD}
+N 2220 50 2220 0 {lab=VDD}
+N 2220 80 2230 80 {lab=VDD}
+N 2230 80 2230 50 {lab=VDD}
+N 2230 50 2220 50 {lab=VDD}
+N 2220 350 2220 560 {lab=VSS}
+N 2220 320 2230 320 {lab=VSS}
+N 2230 320 2230 350 {lab=VSS}
+N 2230 350 2220 350 {lab=VSS}
+N 2220 220 2230 220 {lab=VSS}
+N 2230 220 2230 320 {lab=VSS}
+N 2060 110 2060 150 {lab=P1_N}
+N 2060 150 2220 150 {lab=P1_N}
+N 2220 110 2220 190 {lab=P1_N}
+N 2220 250 2220 290 {lab=nand1_1}
+N 2180 80 2160 80 {lab=A1_N}
+N 2160 80 2160 220 {lab=A1_N}
+N 2020 80 2000 80 {lab=A0}
+N 2000 80 2000 320 {lab=A0}
+N 2000 320 2180 320 {lab=A0}
+N 2000 320 2000 460 {lab=A0}
+N 1960 430 1960 220 {lab=A1_N}
+N 1960 220 2180 220 {lab=A1_N}
+N 2560 50 2560 0 {lab=VDD}
+N 2560 80 2570 80 {lab=VDD}
+N 2570 80 2570 50 {lab=VDD}
+N 2570 50 2560 50 {lab=VDD}
+N 2560 250 2560 560 {lab=VSS}
+N 2560 220 2570 220 {lab=VSS}
+N 2570 220 2570 250 {lab=VSS}
+N 2570 250 2560 250 {lab=VSS}
+N 2520 80 2500 80 {lab=P1_N}
+N 2500 80 2500 220 {lab=P1_N}
+N 2500 220 2520 220 {lab=P1_N}
+N 2560 110 2560 190 {lab=P1}
+N 2220 150 2500 150 {lab=P1_N}
+N 2560 150 2740 150 {lab=P1}
+N 2630 210 2630 560 {lab=VSS}
+N 2960 50 2960 0 {lab=VDD}
+N 2960 80 2970 80 {lab=VDD}
+N 2970 80 2970 50 {lab=VDD}
+N 2970 50 2960 50 {lab=VDD}
+N 3120 50 3120 0 {lab=VDD}
+N 3120 80 3130 80 {lab=VDD}
+N 3130 80 3130 50 {lab=VDD}
+N 3130 50 3120 50 {lab=VDD}
+N 3120 350 3120 560 {lab=VSS}
+N 3120 320 3130 320 {lab=VSS}
+N 3130 320 3130 350 {lab=VSS}
+N 3130 350 3120 350 {lab=VSS}
+N 3120 220 3130 220 {lab=VSS}
+N 3130 220 3130 320 {lab=VSS}
+N 2960 110 2960 150 {lab=P2_N}
+N 2960 150 3120 150 {lab=P2_N}
+N 3120 110 3120 190 {lab=P2_N}
+N 3120 250 3120 290 {lab=nand2_1}
+N 3080 80 3060 80 {lab=A1}
+N 3060 80 3060 220 {lab=A1}
+N 2920 80 2900 80 {lab=A0_N}
+N 2900 80 2900 320 {lab=A0_N}
+N 2900 320 3080 320 {lab=A0_N}
+N 2900 320 2900 490 {lab=A0_N}
+N 2860 400 2860 220 {lab=A1}
+N 2860 220 3080 220 {lab=A1}
+N 3460 50 3460 0 {lab=VDD}
+N 3460 80 3470 80 {lab=VDD}
+N 3470 80 3470 50 {lab=VDD}
+N 3470 50 3460 50 {lab=VDD}
+N 3460 250 3460 560 {lab=VSS}
+N 3460 220 3470 220 {lab=VSS}
+N 3470 220 3470 250 {lab=VSS}
+N 3470 250 3460 250 {lab=VSS}
+N 3420 80 3400 80 {lab=P2_N}
+N 3400 80 3400 220 {lab=P2_N}
+N 3400 220 3420 220 {lab=P2_N}
+N 3460 110 3460 190 {lab=P2}
+N 3120 150 3400 150 {lab=P2_N}
+N 3460 150 3640 150 {lab=P2}
+N 3530 210 3530 560 {lab=VSS}
+N 3860 50 3860 0 {lab=VDD}
+N 3860 80 3870 80 {lab=VDD}
+N 3870 80 3870 50 {lab=VDD}
+N 3870 50 3860 50 {lab=VDD}
+N 4020 50 4020 0 {lab=VDD}
+N 4020 80 4030 80 {lab=VDD}
+N 4030 80 4030 50 {lab=VDD}
+N 4030 50 4020 50 {lab=VDD}
+N 4020 350 4020 560 {lab=VSS}
+N 4020 320 4030 320 {lab=VSS}
+N 4030 320 4030 350 {lab=VSS}
+N 4030 350 4020 350 {lab=VSS}
+N 4020 220 4030 220 {lab=VSS}
+N 4030 220 4030 320 {lab=VSS}
+N 3860 110 3860 150 {lab=P3_N}
+N 3860 150 4020 150 {lab=P3_N}
+N 4020 110 4020 190 {lab=P3_N}
+N 4020 250 4020 290 {lab=nand3_1}
+N 3980 80 3960 80 {lab=A1}
+N 3960 80 3960 220 {lab=A1}
+N 3820 80 3800 80 {lab=A0}
+N 3800 80 3800 320 {lab=A0}
+N 3800 320 3980 320 {lab=A0}
+N 3800 320 3800 460 {lab=A0}
+N 3760 400 3760 220 {lab=A1}
+N 3760 220 3980 220 {lab=A1}
+N 4360 50 4360 0 {lab=VDD}
+N 4360 80 4370 80 {lab=VDD}
+N 4370 80 4370 50 {lab=VDD}
+N 4370 50 4360 50 {lab=VDD}
+N 4360 250 4360 560 {lab=VSS}
+N 4360 220 4370 220 {lab=VSS}
+N 4370 220 4370 250 {lab=VSS}
+N 4370 250 4360 250 {lab=VSS}
+N 4320 80 4300 80 {lab=P3_N}
+N 4300 80 4300 220 {lab=P3_N}
+N 4300 220 4320 220 {lab=P3_N}
+N 4360 110 4360 190 {lab=P3}
+N 4020 150 4300 150 {lab=P3_N}
+N 4360 150 4540 150 {lab=P3}
+N 4430 210 4430 560 {lab=VSS}
+C {ipin.sym} 60 460 0 0 {name=p1 lab=A0}
+C {ipin.sym} 60 400 0 0 {name=p2 lab=A1}
+C {opin.sym} 1840 150 0 0 {name=p3 lab=P0}
+C {opin.sym} 2740 150 0 0 {name=p4 lab=P1}
+C {opin.sym} 3640 150 0 0 {name=p5 lab=P2}
+C {opin.sym} 4540 150 0 0 {name=p6 lab=P3}
+C {iopin.sym} 40 0 0 1 {name=p7 lab=VDD}
+C {iopin.sym} 40 560 0 1 {name=p8 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 80 0 0 {name=MPI0 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MNI0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 80 0 0 {name=MPI1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 220 0 0 {name=MNI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 0 0 {name=MPN0A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 80 0 0 {name=MPN0B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=MNN0A l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 320 0 0 {name=MNN0B l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 80 0 0 {name=MPO0 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 220 0 0 {name=MNO0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 80 0 0 {name=MPN1A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 80 0 0 {name=MPN1B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 220 0 0 {name=MNN1A l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 320 0 0 {name=MNN1B l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 80 0 0 {name=MPO1 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 220 0 0 {name=MNO1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 80 0 0 {name=MPN2A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 80 0 0 {name=MPN2B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 220 0 0 {name=MNN2A l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 320 0 0 {name=MNN2B l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 80 0 0 {name=MPO2 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3440 220 0 0 {name=MNO2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 80 0 0 {name=MPN3A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 80 0 0 {name=MPN3B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 220 0 0 {name=MNN3A l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 320 0 0 {name=MNN3B l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 80 0 0 {name=MPO3 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4340 220 0 0 {name=MNO3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1730 180 0 0 {name=CP0 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2630 180 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3530 180 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4430 180 0 0 {name=CP3 model=cparasitic C=10f spiceprefix=X}
+C {lab_wire.sym} 900 430 0 0 {name=l1 lab=A1_N}
+C {lab_wire.sym} 900 490 0 0 {name=l2 lab=A0_N}
+C {lab_wire.sym} 1320 270 0 0 {name=l3 lab=nand0_1}
+C {lab_wire.sym} 1380 150 0 0 {name=l4 lab=P0_N}
+C {lab_wire.sym} 2220 270 0 0 {name=l5 lab=nand1_1}
+C {lab_wire.sym} 2280 150 0 0 {name=l6 lab=P1_N}
+C {lab_wire.sym} 3120 270 0 0 {name=l7 lab=nand2_1}
+C {lab_wire.sym} 3180 150 0 0 {name=l8 lab=P2_N}
+C {lab_wire.sym} 4020 270 0 0 {name=l9 lab=nand3_1}
+C {lab_wire.sym} 4080 150 0 0 {name=l10 lab=P3_N}
