@@ -4,22 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {RGND decoupling over the macro} 40 -280 0 0 0.3 0.3 {}
-C {iopin.sym} 60 -200 0 0 {name=p1 lab=RGND}
-C {iopin.sym} 60 -180 0 0 {name=p2 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 240 200 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 240 170 0 1 {name=l1 lab=RGND}
-C {lab_pin.sym} 240 230 0 1 {name=l2 lab=VSS}
-T {C1: quarter of 3.7 pF, droop of a read-0 row under 50 mV} 300 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 680 200 0 0 {name=C2 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 680 170 0 1 {name=l3 lab=RGND}
-C {lab_pin.sym} 680 230 0 1 {name=l4 lab=VSS}
-T {C2: quarter of 3.7 pF, droop of a read-0 row under 50 mV} 740 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 200 0 0 {name=C3 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 170 0 1 {name=l5 lab=RGND}
-C {lab_pin.sym} 1120 230 0 1 {name=l6 lab=VSS}
-T {C3: quarter of 3.7 pF, droop of a read-0 row under 50 mV} 1180 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 200 0 0 {name=C4 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 170 0 1 {name=l7 lab=RGND}
-C {lab_pin.sym} 1560 230 0 1 {name=l8 lab=VSS}
-T {C4: quarter of 3.7 pF, droop of a read-0 row under 50 mV} 1620 140 0 0 0.2 0.2 {}
+T {RGND decoupling over the macro} 40 -120 0 0 0.3 0.3 {}
+T {C1 to C4: 25x25 um MIM each, a quarter of 3.7 pF,
+droop of a read-0 row under 50 mV} 240 240 0 0 0.2 0.2 {}
+N 240 70 240 0 {lab=RGND}
+N 240 130 240 200 {lab=VSS}
+N 500 70 500 0 {lab=RGND}
+N 500 130 500 200 {lab=VSS}
+N 760 70 760 0 {lab=RGND}
+N 760 130 760 200 {lab=VSS}
+N 1020 70 1020 0 {lab=RGND}
+N 1020 130 1020 200 {lab=VSS}
+N 40 0 1020 0 {lab=RGND}
+N 40 200 1020 200 {lab=VSS}
+C {iopin.sym} 40 0 0 1 {name=p1 lab=RGND}
+C {iopin.sym} 40 200 0 1 {name=p2 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 240 100 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C2 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 760 100 0 0 {name=C3 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 100 0 0 {name=C4 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
