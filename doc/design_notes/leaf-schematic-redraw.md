@@ -15,6 +15,7 @@ The drawing must not change the circuit, so we compared the netlists. For each l
 | rowsrc | 48 | equal, byte for byte |
 | srcref | 111 | equal, byte for byte |
 | rgnddecap | 4 | equal, byte for byte |
+| delaylines | 214 | equal, byte for byte |
 
 No net was renamed. Each device is still in its old place in the file, so the three netlists in `build/xschem` are also identical byte for byte to the ones from the previous drawing. No wire-load capacitor came back into the leaves, because those loads live in the column assembly.
 
