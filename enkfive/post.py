@@ -12,6 +12,7 @@ from .margins import butterfly_snm, trip_point
 from .waves import MeasureError, finite, read_table, read_wrdata
 
 Q = [f"v(q{i})" for i in range(16)]
+REFERENCE = ["v(vsref)", "v(vrref)", "v(refvl1_0)", "v(refvl2_15)"]
 RGND = -0.2
 
 
@@ -98,28 +99,6 @@ def overlap_time(t, gate, wordlines, vdd, t0, t1):
     return float(np.sum(np.diff(edges)[on & high]))
 
 
-def quiet_mean(t, current, sources, t0, t1, max_rate):
-    """Mean of current over [t0, t1], only if every source node moves slower than max_rate.
-
-    A node's movement is its span (highest less lowest) over the window divided by the
-    window's length, in V/s. A capacitance C on a node that drifts adds C times its rate
-    to the mean, so a leakage figure taken while the sources still drift fails here.
-    """
-    max_rate = finite(max_rate, "quiet mean: rate")
-    if max_rate <= 0:
-        raise MeasureError(f"quiet mean: rate {max_rate:g} V/s is not positive")
-    if not isinstance(sources, dict) or not sources:
-        raise MeasureError("quiet mean: sources must map node names to voltages")
-    for name, v in sources.items():
-        _, low = measure.extreme(t, v, t0, t1, "min", name=name)
-        _, high = measure.extreme(t, v, t0, t1, "max", name=name)
-        rate = (high - low) / (t1 - t0)
-        if rate > max_rate:
-            raise MeasureError(f"{name} moves {rate * 1e-3:.4g} mV/us over [{t0:g}, {t1:g}], "
-                               f"more than {max_rate * 1e-3:.4g} mV/us")
-    return measure.average(t, current, t0, t1, name="current")
-
-
 def supply_power(t, i_vdd, i_rgnd, vdd, t0, t1, rgnd=RGND):
     """Mean VDD power plus |RGND| times the magnitude of the mean RGND current, in W.
 
@@ -143,12 +122,19 @@ def pulses(t, v, level):
     return out
 
 
-def clamp_level(sweep, current):
-    """Source level where the forced current of a standby row crosses zero."""
-    times = measure.crossings(sweep, current, 0.0, "either", name="clamp current")
-    if times.size != 1:
-        raise MeasureError(f"clamp current crosses zero {times.size} times, expected once")
-    return float(times[0])
+def standby_level(path, window=0.02):
+    """DC level of the standby node VS, the last point of the reference array's short run.
+
+    The rows' sources and the replica VR must sit within window (V) of VS, or the
+    reference is not a standby array at rest.
+    """
+    wave = read_wrdata(path, REFERENCE)
+    point = {name: float(wave[name][-1]) for name in REFERENCE}
+    level = point["v(vsref)"]
+    for name in REFERENCE[1:]:
+        if abs(point[name] - level) > window:
+            raise MeasureError(f"{path}: {name} is {1e3 * point[name]:.1f} mV against VS at {1e3 * level:.1f} mV")
+    return level
 
 
 def deviation(levels, clamp):
@@ -157,6 +143,37 @@ def deviation(levels, clamp):
         raise MeasureError(f"clamp {clamp:g} V is not positive")
     worst = max(abs(level - clamp) for level in levels)
     return worst, 100 * worst / clamp
+
+
+BLOCKS = {"slice": ["i(vdds)", "i(vrgs)"], "shared": ["i(vddq)", "i(vrgq)"], "rows": ["i(vddr)", "i(vrgr)"],
+          "columns": ["i(vddx)"], "wordline": ["i(vddw)"], "decoder": ["i(vddp)"], "delay": ["i(vddd)"],
+          "controller": ["i(vddc)"]}
+
+
+def macro_per_bit(currents):
+    """Every block's supply current, summed in magnitude, over the macro's 256 bits."""
+    names = [name for group in BLOCKS.values() for name in group]
+    missing = [name for name in names if name not in currents]
+    if missing:
+        raise MeasureError(f"macro current: no {', '.join(missing)}")
+    return sum(abs(currents[name]) for name in names) / 256
+
+
+def read_access(t, wl, q, sae, vdd, expected):
+    """Time from WL's 50% rise to Q's last crossing of vdd/2 towards expected, while SAE is high.
+
+    Q must start on the other side when WL crosses and end on the expected side when SAE
+    falls, so a latch that was never set to the complement cannot pass for a fast read.
+    """
+    t_wl = measure.cross(t, wl, vdd / 2, "rise", name="wl")
+    t_end = measure.cross(t, sae, vdd / 2, "fall", after=t_wl, name="sae")
+    want_high = bool(expected)
+    if (measure.value_at(t, q, t_wl, name="q") > vdd / 2) == want_high:
+        raise MeasureError(f"q is already {int(want_high)} when the wordline rises")
+    if (measure.value_at(t, q, t_end, name="q") > vdd / 2) != want_high:
+        raise MeasureError(f"q is not {int(want_high)} when SAE falls")
+    edge = "rise" if want_high else "fall"
+    return measure.cross(t, q, vdd / 2, edge, after=t_wl, before=t_end, which="last", name="q") - t_wl
 
 
 def per_bit(currents, shares=(), bits=16):
@@ -306,8 +323,7 @@ def access():
 def standby():
     vdd = _vdd()
     folder = _folder()
-    table = read_table(folder / "standby_dc.txt", ["i(vclamp)"])
-    clamp = clamp_level(table.sweep, table["i(vclamp)"])
+    clamp = standby_level(folder / "standby_ref.txt")
     _print("clamp_mv", 1e3 * clamp)
 
     sources = [f"v(xdut.vl{k}_{r})" for r in range(16) for k in (1, 2)]
@@ -368,8 +384,7 @@ def standby():
 def powerup():
     vdd = _vdd()
     folder = _folder()
-    table = read_table(folder / "powerup_dc.txt", ["i(vclamp)"])
-    clamp = clamp_level(table.sweep, table["i(vclamp)"])
+    clamp = standby_level(folder / "powerup_ref.txt")
     wordlines = [f"v(xdut.wl{r})" for r in range(16)]
     sources = [f"v(xdut.vl{k}_{r})" for r in range(16) for k in (1, 2)]
     wave = read_wrdata(folder / "powerup.txt", Q + ["v(xdut.vr)"] + wordlines + sources)
@@ -396,27 +411,25 @@ def powerup():
 def leakage():
     vdd = _vdd()
     cells = [f"v(xslice.xcell{r}.{n})" for r in range(16) for n in "ab"]
-    currents = ["i(vdds)", "i(vrgs)", "i(vddq)", "i(vrgq)", "i(vddr)", "i(vrgr)", "i(vddx)"]
-    wave = read_wrdata(_folder() / "leakage.txt", currents + ["v(vl1_0)", "v(vl2_0)", "v(vl1_8)", "v(vr)"] + cells)
-    t = wave.time
-    t1 = t[-1]
-    t0 = t1 - 100e-9
-    mean = {name: measure.average(t, wave[name], t0, t1, name=name) for name in currents}
+    currents = [name for group in BLOCKS.values() for name in group]
+    nodes = ["v(vl1_0)", "v(vl2_0)", "v(vl1_8)", "v(vs)", "v(vr)", "v(vdg)"]
+    wave = read_wrdata(_folder() / "leakage.txt", currents + nodes + cells)
+    point = {name: float(wave[name][-1]) for name in wave.names}
 
-    # every slice cell must still hold its state
+    # every slice cell must hold its state
     for r in range(16):
-        a = measure.value_at(t, wave[f"v(xslice.xcell{r}.a)"], t1)
-        b = measure.value_at(t, wave[f"v(xslice.xcell{r}.b)"], t1)
+        a, b = point[f"v(xslice.xcell{r}.a)"], point[f"v(xslice.xcell{r}.b)"]
         if abs(a - b) < 0.5 * vdd:
             raise MeasureError(f"slice cell {r} lost its state: A {a:.3f} V, B {b:.3f} V")
     for name in currents:
-        _print(name.replace("i(v", "i_").rstrip(")") + "_pa", abs(mean[name]) * 1e12)
-    _print("vl1_mv", 1e3 * measure.value_at(t, wave["v(vl1_0)"], t1))
-    _print("vl2_mv", 1e3 * measure.value_at(t, wave["v(vl2_0)"], t1))
-    _print("vl1_row8_mv", 1e3 * measure.value_at(t, wave["v(vl1_8)"], t1))
-    _print("vr_mv", 1e3 * measure.value_at(t, wave["v(vr)"], t1))
-    figure = per_bit([mean["i(vdds)"], mean["i(vrgs)"]], [mean["i(vddq)"], mean["i(vrgq)"]])
+        _print(name.replace("i(v", "i_").rstrip(")") + "_pa", abs(point[name]) * 1e12)
+    for block, group in BLOCKS.items():
+        _print(f"{block}_pa_per_bit", sum(abs(point[name]) for name in group) / 256 * 1e12)
+    for name in nodes:
+        _print(name[2:-1] + "_mv", 1e3 * point[name])
+    figure = per_bit([point["i(vdds)"], point["i(vrgs)"]], [point["i(vddq)"], point["i(vrgq)"]])
     _print("leak_pa_per_bit", figure * 1e12)
+    _print("macro_pa_per_bit", macro_per_bit(point) * 1e12)
 
 
 def write_margin():
@@ -469,10 +482,21 @@ def junction():
     _print("row_fwd_ua", worst * 1e6)
 
 
+def slice_read():
+    vdd = _vdd()
+    times = []
+    for bit in (0, 1):
+        wave = read_wrdata(_folder() / f"slice_read{bit}.txt", ["v(wl0)", "v(sae)", "v(q)"])
+        times.append(read_access(wave.time, wave["v(wl0)"], wave["v(q)"], wave["v(sae)"], vdd, bit))
+        _print(f"read{bit}_ns", _ns(times[-1]))
+    _print("access_ns", _ns(max(times)))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"rw": rw, "retention": retention, "access": access, "standby": standby, "powerup": powerup,
-               "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "junction": junction}
+               "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "junction": junction,
+               "slice_read": slice_read}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m enkfive.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -82,3 +82,4 @@ def test_read_table():
 def test_read_table_rejects(file, message):
     with pytest.raises(MeasureError, match=message):
         read_table(CASES / file, ["v(out)"])
+

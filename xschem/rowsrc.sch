@@ -10,8 +10,8 @@ T {MPS1: 0.6/0.13, MNS1, MNS2: 0.3/0.13,
 select NOR of SEL_N and SLP,
 near minimum} 560 12 0 0 0.2 0.2 {}
 T {read NAND} 820 -160 0 0 0.25 0.25 {}
-T {MPR1, MPR2: 0.5/0.13,
-read NAND r1n, 0.5u P
+T {MPR1: 0.5/0.13, MPR2: 0.8/0.13,
+read NAND r1n, wide P
 so r1n rises fast} 1170 12 0 0 0.2 0.2 {}
 T {MNR1, MNR2: 0.3/0.13,
 read NAND r1n} 1170 240 0 0 0.2 0.2 {}
@@ -35,7 +35,7 @@ T {hold inputs} 3540 -160 0 0 0.25 0.25 {}
 T {MPC1, MPC2: 0.8/0.13,
 hold AOI ih1, on while
 both phases are off} 3890 12 0 0 0.2 0.2 {}
-T {MNC1, MNC2: 0.6/0.13,
+T {MNC1, MNC2: 1.0/0.13,
 MNC3: 0.3/0.13,
 hold AOI ih1} 4110 240 0 0 0.2 0.2 {}
 T {MPD1: 0.6/0.13, MND1, MND2:
@@ -45,7 +45,7 @@ T {MP7 to MP10, MN7 to MN10: gate drivers between VDG and RGND. The switch gates
 down to RGND at -0.2 V, which cuts the switches in standby. P from VDG so that no oxide
 holds more than VDD in standby. MK7 to MK10: kick pull-downs to RGND during KICK.} 5200 -120 0 0 0.2 0.2 {}
 T {MP7: 1.2/0.13
-MN7: 0.6/0.13
+MN7: 0.3/0.13
 MK7: 0.3/0.13} 5380 330 0 0 0.2 0.2 {}
 T {MP8: 0.6/0.13
 MN8: 0.3/0.13
@@ -381,7 +381,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 240 80 0 0 {name=MPS1 l=0.13u w=0.6u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 220 0 0 {name=MNS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 220 0 0 {name=MNS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 80 0 0 {name=MPR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 0 {name=MPR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 0 {name=MPR2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 220 0 0 {name=MNR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 320 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 80 0 0 {name=MPW1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -400,14 +400,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3020 320 0 0 {name=MNB2 l=0.13u w=0.3u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 3220 220 0 0 {name=MNB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3780 80 0 0 {name=MPC1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3620 80 0 0 {name=MPC2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3780 220 0 0 {name=MNC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3780 320 0 0 {name=MNC2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 220 0 0 {name=MNC1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 320 0 0 {name=MNC2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3980 220 0 0 {name=MNC3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 80 0 0 {name=MPD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 220 0 0 {name=MND1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4700 220 0 0 {name=MND2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5300 80 0 0 {name=MP7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5300 220 0 0 {name=MN7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5300 220 0 0 {name=MN7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5900 80 0 0 {name=MP8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5900 220 0 0 {name=MN8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6500 80 0 0 {name=MP9 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

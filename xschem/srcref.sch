@@ -84,11 +84,11 @@ to ground in standby} 6170 400 0 0 0.2 0.2 {}
 T {write and gated supply headers} 6550 -160 0 0 0.25 0.25 {}
 T {MHX: 12/1, write header,
 long for standby} 6760 190 0 0 0.2 0.2 {}
-T {MGA, MGB: 20/0.5, stacked
+T {MGA, MGB: 60/0.5, stacked
 VDG header} 7260 60 0 0 0.2 0.2 {}
 T {MGD: 1/0.13, VDG
 pull-down in standby} 7210 400 0 0 0.2 0.2 {}
-T {CVDG: 10x10 um MIM,
+T {CVDG: 20x20 um MIM,
 VDG decoupling} 7390 420 0 0 0.2 0.2 {}
 N 220 50 220 0 {lab=VDD}
 N 220 80 230 80 {lab=VDD}
@@ -374,10 +374,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 5850 360 0 0 {name=MRX l=0.13u w=8u ng=4 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 5850 460 0 0 {name=MRY l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6110 360 0 0 {name=MRG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6650 80 0 0 {name=MHX l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7150 80 0 0 {name=MGA l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7150 220 0 0 {name=MGB l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7150 80 0 0 {name=MGA l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7150 220 0 0 {name=MGB l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7150 360 0 0 {name=MGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7370 320 0 0 {name=CVDG model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7370 320 0 0 {name=CVDG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 80 3 0 {name=MLP0 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 80 3 0 {name=MLP1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 3 0 {name=MLP2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
