@@ -2,7 +2,7 @@
 
 The 5T cell, the column I/O and the sense stage are now drawn as schematics rather than as a grid of labelled devices. VDD runs along the top and VSS along the bottom, and every series stack is a vertical column hanging between them. The cell sources VL1 and VL2 leave at the bottom of the two cell inverters. Inputs enter on the left and outputs leave on the right. The cell's cross-coupled pair is drawn as two facing inverters, so its two feedback wires cross once in the middle. In the sense stage the keeper inverter stands mirrored to the right of the keeper stack, so Z visibly runs back to the left while Q runs straight through to the output. Local nets are wires. Labels join only ports, and in the sense stage SAE_N, which reaches gates across the whole sheet. Each device keeps its size reason beside it, and devices that share a reason share one text.
 
-The drawing must not change the circuit, so we compared the netlists. For each leaf we netlisted the previous drawing and the new one with the project's xschemrc and the command that `make netlists` uses. We then compared the `.subckt` line, the `*.PININFO` line and the device lines sorted by name. This was a one-off shell comparison and is not kept. For the seven later leaves we kept a copy of the netlists built from the previous drawings and compared each new netlist with `cmp`, byte for byte, which also covers the port order and the device order.
+The drawing must not change the circuit, so we compared the netlists. For each leaf we netlisted the previous drawing and the new one with the project's xschemrc and the command that `make netlists` uses. We then compared the `.subckt` line, the `*.PININFO` line and the device lines sorted by name. This was a one-off shell comparison and is not kept. For the seven later leaves we kept a copy of the netlists built from the previous drawings and compared each new netlist with `cmp`, byte for byte, which also covers the port order and the device order. When MPR2, MNC1, MNC2, MN7, MGA, MGB and CVDG changed size, the row source driver and the source reference were redrawn at the new sizes and compared again with netlists built from the grid drawings at those sizes.
 
 | Leaf | Devices | Result |
 |------|---------|--------|
