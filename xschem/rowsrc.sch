@@ -36,8 +36,9 @@ T {MPC1, MPC2: 0.8/0.13,
 hold AOI ih1, on while
 both phases are off} 3890 12 0 0 0.2 0.2 {}
 T {MNC1, MNC2: 1.0/0.13,
-MNC3: 0.3/0.13,
-hold AOI ih1} 4110 240 0 0 0.2 0.2 {}
+fast ih1 fall, hold on before
+the read switch opens
+MNC3: 0.3/0.13} 4110 240 0 0 0.2 0.2 {}
 T {MPD1: 0.6/0.13, MND1, MND2:
 0.3/0.13, hold NOR ih2} 4820 12 0 0 0.2 0.2 {}
 T {switch gate drivers between VDG and RGND} 5200 -160 0 0 0.25 0.25 {}
@@ -45,7 +46,8 @@ T {MP7 to MP10, MN7 to MN10: gate drivers between VDG and RGND. The switch gates
 down to RGND at -0.2 V, which cuts the switches in standby. P from VDG so that no oxide
 holds more than VDD in standby. MK7 to MK10: kick pull-downs to RGND during KICK.} 5200 -120 0 0 0.2 0.2 {}
 T {MP7: 1.2/0.13
-MN7: 0.3/0.13
+MN7: 0.3/0.13, slow gr1 fall,
+read switch opens after the hold
 MK7: 0.3/0.13} 5380 330 0 0 0.2 0.2 {}
 T {MP8: 0.6/0.13
 MN8: 0.3/0.13

@@ -85,11 +85,12 @@ T {write and gated supply headers} 6550 -160 0 0 0.25 0.25 {}
 T {MHX: 12/1, write header,
 long for standby} 6760 190 0 0 0.2 0.2 {}
 T {MGA, MGB: 60/0.5, stacked
-VDG header} 7260 60 0 0 0.2 0.2 {}
+VDG header, WL rise droops
+VDG under 40 mV} 7260 60 0 0 0.2 0.2 {}
 T {MGD: 1/0.13, VDG
 pull-down in standby} 7210 400 0 0 0.2 0.2 {}
 T {CVDG: 20x20 um MIM,
-VDG decoupling} 7390 420 0 0 0.2 0.2 {}
+VDG decoupling at WL rise} 7390 420 0 0 0.2 0.2 {}
 N 220 50 220 0 {lab=VDD}
 N 220 80 230 80 {lab=VDD}
 N 230 80 230 50 {lab=VDD}
