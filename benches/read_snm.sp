@@ -25,9 +25,10 @@ xdrv_d d_src d vdrv 0 pindrv
 
 * timing, decode and the row's source driver, as in the macro
 xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines
-xwl vdd vdd wlen seln wl vdd 0 wldrv
-xsrcref slp kick vr slpb k vbn vdx rgx vdxr vdd 0 rgnd srcref
-xreplica vdd 0 0 vdd 0 0 0 0 vr vr vdxr 0 vdd 0 rgnd rowsrc
+xwl vdd vdd wlen seln wl vdd 0 vdg wldrv
+vrst_n rst_n_src 0 {vdd}
+xdrv_rst_n rst_n_src rst_n vdrv 0 pindrv
+xsrcref slp kick rst_n vr vs vdx rgx vdg vdd 0 rgnd srcref
 xrcell0 vdd 0 vr vr vdd 0 bitcell5t
 xrcell1 vdd 0 vr vr vdd 0 bitcell5t
 xrcell2 vdd 0 vr vr vdd 0 bitcell5t
@@ -36,15 +37,7 @@ xrcell4 vdd 0 vr vr vdd 0 bitcell5t
 xrcell5 vdd 0 vr vr vdd 0 bitcell5t
 xrcell6 vdd 0 vr vr vdd 0 bitcell5t
 xrcell7 vdd 0 vr vr vdd 0 bitcell5t
-xrcell8 vdd 0 vr vr vdd 0 bitcell5t
-xrcell9 vdd 0 vr vr vdd 0 bitcell5t
-xrcell10 vdd 0 vr vr vdd 0 bitcell5t
-xrcell11 vdd 0 vr vr vdd 0 bitcell5t
-xrcell12 vdd 0 vr vr vdd 0 bitcell5t
-xrcell13 vdd 0 vr vr vdd 0 bitcell5t
-xrcell14 vdd 0 vr vr vdd 0 bitcell5t
-xrcell15 vdd 0 vr vr vdd 0 bitcell5t
-xrow seln rph wph slp slpb kick k vbn vl1 vl2 vdx rgx vdd 0 rgnd rowsrc
+xrow seln rph wph slp kick vl1 vl2 vs vdx rgx vdg vdd 0 rgnd rowsrc
 
 * 16 columns: cell, precharge and write driver. The idle sense stage is only its
 * 1.1 fF of bitline load here, which saves a third of the devices of each sample.
@@ -121,14 +114,6 @@ rrh4 xrcell4.a vdd 1
 rrh5 xrcell5.b vdd 1
 rrh6 xrcell6.a vdd 1
 rrh7 xrcell7.b vdd 1
-rrh8 xrcell8.a vdd 1
-rrh9 xrcell9.b vdd 1
-rrh10 xrcell10.a vdd 1
-rrh11 xrcell11.b vdd 1
-rrh12 xrcell12.a vdd 1
-rrh13 xrcell13.b vdd 1
-rrh14 xrcell14.a vdd 1
-rrh15 xrcell15.b vdd 1
 
 * cell 0: A forced for the B-side curve, then B forced for the A-side curve
 vfa fa 0 0
