@@ -137,6 +137,25 @@ def standby_level(path, window=0.02):
     return level
 
 
+def hold_level(applied, found, window=1e-3):
+    """Source level of the hold butterfly, in V.
+
+    applied is the cell's source over the sweep points, found the replica VR at the
+    same points. Both must agree within window (V) everywhere, or the cell was not
+    held at the standby level that the replica settled to.
+    """
+    applied = np.asarray(applied, dtype=float)
+    found = np.asarray(found, dtype=float)
+    if applied.size == 0 or applied.shape != found.shape:
+        raise MeasureError(f"hold level: {applied.size} applied points against {found.size} found")
+    if not (np.all(np.isfinite(applied)) and np.all(np.isfinite(found))):
+        raise MeasureError("hold level: a point is not finite")
+    worst = float(np.max(np.abs(applied - found)))
+    if worst > window:
+        raise MeasureError(f"hold level: the sources are {1e3 * worst:.1f} mV away from VR")
+    return float(np.mean(found))
+
+
 def deviation(levels, clamp):
     """Largest |level - clamp| in V and in % of the clamp."""
     if clamp <= 0:
@@ -468,6 +487,19 @@ def read_snm():
     _print("vl1_mv", 1e3 * float(np.max(b_side["v(vl1)"])))
 
 
+def hold_snm():
+    folder = _folder()
+    b_side = read_table(folder / "hold_snm_b.txt", ["v(xcell.b)", "v(lev)", "v(vr)"])
+    a_side = read_table(folder / "hold_snm_a.txt", ["v(xcell.a)", "v(lev)", "v(vr)"])
+    level = hold_level(np.concatenate((b_side["v(lev)"], a_side["v(lev)"])),
+                       np.concatenate((b_side["v(vr)"], a_side["v(vr)"])))
+    snm, lobe_a, lobe_b = butterfly_snm(b_side.sweep, b_side["v(xcell.b)"], a_side.sweep, a_side["v(xcell.a)"])
+    _print("level_mv", 1e3 * level)
+    _print("snm_mv", 1e3 * snm)
+    _print("lobe_a_mv", 1e3 * lobe_a)
+    _print("lobe_b_mv", 1e3 * lobe_b)
+
+
 def junction():
     vdd = _vdd()
     wave = read_wrdata(_folder() / "junction.txt", ["i(vsub)", "v(vl1)", "v(vl2)", "v(rph)", "v(wph)"])
@@ -495,7 +527,8 @@ def slice_read():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"rw": rw, "retention": retention, "access": access, "standby": standby, "powerup": powerup,
-               "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "junction": junction,
+               "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "hold_snm": hold_snm,
+               "junction": junction,
                "slice_read": slice_read}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m enkfive.post {{{','.join(benches)}}}", file=sys.stderr)

@@ -218,3 +218,71 @@ def test_slice_read_fails_on_missing_or_garbled_files(tmp_path, monkeypatch):
     assert post.main(["slice_read"]) == 1
     (tmp_path / "slice_read1.txt").write_text("time v(wl0) v(sae) v(q)\n0 0 0\n")
     assert post.main(["slice_read"]) == 1
+
+
+def write_hold(folder, a_trip, b_trip, level=0.35, applied=None, step=0.001):
+    """Ideal hold butterfly between level and VDD: B falls where A crosses a_trip, A where B crosses b_trip."""
+    sweep = np.round(np.arange(0.0, VDD + step / 2, step), 6)
+    applied = level if applied is None else applied
+    for forced, node, trip in (("a", "b", a_trip), ("b", "a", b_trip)):
+        out = np.where(sweep <= trip, VDD, level)
+        rows = "\n".join(f"{s:.6e} {v:.6e} {applied:.6e} {level + 2e-4:.6e}" for s, v in zip(sweep, out))
+        (folder / f"hold_snm_{node}.txt").write_text(f" v-sweep v(xcell.{node}) v(lev) v(vr)\n{rows}\n")
+
+
+def hold_figures(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["hold_snm"]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+# Upper-left eye: A from the level to A's trip, B from B's trip to VDD. Lower-right eye:
+# A from A's trip to VDD, B from the level to B's trip.
+@pytest.mark.parametrize("a_trip, b_trip, lobe_a, lobe_b", [(0.7, 0.8, 350.0, 450.0), (0.85, 0.75, 450.0, 350.0)])
+def test_hold_snm_takes_the_smaller_eye(tmp_path, monkeypatch, capsys, a_trip, b_trip, lobe_a, lobe_b):
+    write_hold(tmp_path, a_trip, b_trip)
+    figures = hold_figures(tmp_path, monkeypatch, capsys)
+    assert figures["level_mv"] == pytest.approx(350.2, abs=0.01)
+    assert figures["snm_mv"] == pytest.approx(350.0, abs=2.0)
+    assert figures["lobe_a_mv"] == pytest.approx(lobe_a, abs=2.0)
+    assert figures["lobe_b_mv"] == pytest.approx(lobe_b, abs=2.0)
+
+
+def test_hold_snm_shrinks_with_a_higher_level(tmp_path, monkeypatch, capsys):
+    write_hold(tmp_path, 0.7, 0.8, level=0.5)
+    figures = hold_figures(tmp_path, monkeypatch, capsys)
+    assert figures["level_mv"] == pytest.approx(500.2, abs=0.01)
+    assert figures["snm_mv"] == pytest.approx(200.0, abs=2.0)
+
+
+def test_hold_level_rejects_sources_away_from_vr():
+    assert post.hold_level([0.35, 0.35], [0.3502, 0.3498]) == pytest.approx(0.35)
+    with pytest.raises(MeasureError, match="away from VR"):
+        post.hold_level([0.0, 0.0], [0.35, 0.35])
+    with pytest.raises(MeasureError, match="away from VR"):
+        post.hold_level([0.35, 0.35], [0.35, 0.36])
+    with pytest.raises(MeasureError):
+        post.hold_level([0.35], [0.35, 0.35])
+    with pytest.raises(MeasureError):
+        post.hold_level([], [])
+    with pytest.raises(MeasureError):
+        post.hold_level([0.35, float("nan")], [0.35, 0.35])
+
+
+def test_hold_snm_fails_on_missing_garbled_or_unapplied_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_hold(tmp_path, 0.7, 0.8)
+    (tmp_path / "hold_snm_a.txt").unlink()
+    assert post.main(["hold_snm"]) == 1
+    # level column left out
+    write_hold(tmp_path, 0.7, 0.8)
+    (tmp_path / "hold_snm_a.txt").write_text(" v-sweep v(xcell.a) v(vr)\n0 1.2 0.35\n0.6 0.35 0.35\n")
+    assert post.main(["hold_snm"]) == 1
+    (tmp_path / "hold_snm_a.txt").write_text(" v-sweep v(xcell.a) v(lev) v(vr)\n0 1.2 0.35\n")
+    assert post.main(["hold_snm"]) == 1
+    # the source never set to the level
+    write_hold(tmp_path, 0.7, 0.8, applied=0.0)
+    assert post.main(["hold_snm"]) == 1
