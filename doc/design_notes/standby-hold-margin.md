@@ -26,4 +26,4 @@ From `signoff sim signoff/enkfivetsram.toml hold_snm --corner tt,ss_cold,ff_hot,
 
 Without mismatch the level is 337 mV at tt and 391 mV at ss_cold, and 334.8 mV at ff_hot against VR 334.7 mV in the leakage bench of the whole macro. A run at tt, ss_cold and sf_cold with gmin at 1e-15 S gave the same level and margin to 0.01 mV, so the simulator's gmin does not set the level. One sample takes 2.2 s of analysis on average and 2.7 s at most.
 
-The settled level stays below 0.4 V at every corner, below the 0.5 V or more that the design review's later findings allowed for at cold, and the margin keeps more than 200 mV above the row's 50 mV. How long the sources take to reach this level at the cold corners is not measured here.
+The settled level stays below 0.4 V at every corner, below the 0.5 V or more that the design review allowed for at cold (Review of the first landed macro), and the margin keeps more than 200 mV above the row's 50 mV. How long the sources take to reach this level at the cold corners is not measured here.
