@@ -124,3 +124,87 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - Each row's VL1 and VL2 carry 15 more cells on their own supply in the leakage bench,
        and the standby clamp reference is a row of 16 cells.
      - leakage, standby.
+   * - D1
+     - PRE_N turns the precharge on at the clock's falling edge while WL still falls, so 16
+       read-0 cells fight the precharge devices and VL1 rises in read phase two.
+     - serious
+     - New leaf prectl: the precharge waits for a replica wordline (a wldrv that is always
+       selected, loaded by 16 dummy cells and a row driver's SEL_N input) to fall below a
+       low NAND trip. The hold device now turns on before the read switch opens.
+     - access prints ``precharge_wl_overlap_ns``, the time with the precharge gate below 80%
+       of VDD while any WL is above 10% (own row ``precharge_wl_overlap``), and
+       ``vl1_p2_peak_mv`` (own row ``read_vl1_phase_two``).
+   * - D2
+     - rowsrc's gate drivers run from VDD to RGND, so an off PMOS holds 1.52 V in standby.
+     - serious
+     - rowsrc's logic and drivers sit on VDG, which srcref pulls to 0 V in standby. Design
+       note on the shared standby node.
+     - leakage prints each block's current at ff_hot (row ``standby_leakage``).
+   * - D3
+     - The standby level is where the cells' leakage meets minimum diodes, set by gmin at
+       the cold corners.
+     - serious
+     - One shared node VS with a clamp of 32 PMOS diodes carrying a designed bias current,
+       and a replica VR loaded as a thirty-second of the array as the kick's target.
+     - standby and powerup (rows ``standby_entry`` and ``standby_entry_after_ramp``), the
+       hold_snm bench's gmin check (design note on the standby hold margin). The recorded
+       gmin run of the entry figures is pending.
+   * - D4
+     - The retention bench holds 1 us, while the cold corners drift for far longer.
+     - serious
+     - The hold margin is taken at the DC standby level.
+     - hold_snm, 40 samples at every corner (own row ``standby_hold_snm``).
+   * - D5
+     - A legal sequence stops the simulator with a time step too small at RGND.
+     - serious
+     - The cause was srcref's 100 um bias devices, now ten 10 um units each (design note on
+       the time step at RGND).
+     - rw writes a distinct word at every address and reads them back in a scrambled order
+       at every corner (rows ``function`` and ``function_typical``).
+   * - D6
+     - The benches take about 24,300 CPU-seconds.
+     - serious
+     - Allotment and CI figures in the design note on bench CPU time.
+     - Not met yet (pending ``ci_cpu``).
+   * - D7
+     - The leaf schematics show no circuit.
+     - minor
+     - Every leaf is drawn as a schematic, with the netlists unchanged (design note on the
+       leaf schematic redraw).
+     - ``make netlists``, compared byte for byte with the old netlists when drawn.
+   * - D8
+     - Each row clamps on its own diodes while the kick aims at one replica.
+     - serious
+     - One shared node is both the clamp and the kick's target (D3).
+     - standby; the 40-sample entry row is pending until its bench lands.
+   * - D9
+     - Thin oxide holds 1.52 V for the whole of standby.
+     - serious
+     - Gated rail and cascoded RGX driver.
+     - Design note on oxide voltage, by the rails of the leakage run at ff_hot.
+   * - D10
+     - The wordline drivers and delay lines leak more than the slice may.
+     - serious
+     - The wordline drivers' last stages and the dummy wordline cells sit on VDG. The delay
+       lines and the controller are not gated yet.
+     - leakage prints ``macro_pa_per_bit`` and each block's share (reported row
+       ``macro_standby_leakage``).
+   * - D11
+     - An exit read can pass without a read.
+     - serious
+     - Each standby entry follows a read of the complement of the word read at exit, so
+       every bit must change.
+     - standby prints ``exit_read_ns`` at the last crossing and ``vl2_exit_wl_mv``.
+   * - D12
+     - access times one polarity per row over unwritten rows at the first crossing, and
+       leakage averages while the sources drift.
+     - serious
+     - access reads 0 and 1 on rows 0 and 15 over the complement, each bit at its last
+       crossing. leakage is taken at the DC standby level.
+     - access prints ``read0_near_ns`` to ``read1_far_ns``. leakage's operating point has no
+       drift.
+   * - D13
+     - The CPU budget has no allotment.
+     - minor
+     - Design note on bench CPU time.
+     - That note.
