@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Ten long PMOS in series, one unit of the bias stack} 40 -240 0 0 0.3 0.3 {}
-T {0.15/10 each: the model stays within its length range, and ten give the 100 um of one old unit} 40 -200 0 0 0.2 0.2 {}
+T {25 long PMOS in series, one unit of the bias stack} 40 -240 0 0 0.3 0.3 {}
+T {0.15/10 each: no longer than 10 um, where the model stays sane; a 100 um device left a stack node at -6 V} 40 -200 0 0 0.2 0.2 {}
 C {iopin.sym} 60 -140 0 0 {name=p1 lab=D}
 C {ipin.sym} 60 -120 0 0 {name=p2 lab=G}
 C {iopin.sym} 60 -100 0 0 {name=p3 lab=S}
@@ -59,4 +59,79 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1640 100 0 0 {name=M9 l=10u w=0.15u ng=1 m=1 mode
 C {lab_pin.sym} 1660 70 0 1 {name=l37 lab=n9}
 C {lab_pin.sym} 1620 100 0 0 {name=l38 lab=G}
 C {lab_pin.sym} 1660 100 0 1 {name=l39 lab=B}
-C {lab_pin.sym} 1660 130 0 1 {name=l40 lab=D}
+C {lab_pin.sym} 1660 130 0 1 {name=l40 lab=n10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M10 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 1 {name=l41 lab=n10}
+C {lab_pin.sym} 180 300 0 0 {name=l42 lab=G}
+C {lab_pin.sym} 220 300 0 1 {name=l43 lab=B}
+C {lab_pin.sym} 220 330 0 1 {name=l44 lab=n11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 300 0 0 {name=M11 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 270 0 1 {name=l45 lab=n11}
+C {lab_pin.sym} 340 300 0 0 {name=l46 lab=G}
+C {lab_pin.sym} 380 300 0 1 {name=l47 lab=B}
+C {lab_pin.sym} 380 330 0 1 {name=l48 lab=n12}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 300 0 0 {name=M12 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 270 0 1 {name=l49 lab=n12}
+C {lab_pin.sym} 500 300 0 0 {name=l50 lab=G}
+C {lab_pin.sym} 540 300 0 1 {name=l51 lab=B}
+C {lab_pin.sym} 540 330 0 1 {name=l52 lab=n13}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 300 0 0 {name=M13 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 270 0 1 {name=l53 lab=n13}
+C {lab_pin.sym} 660 300 0 0 {name=l54 lab=G}
+C {lab_pin.sym} 700 300 0 1 {name=l55 lab=B}
+C {lab_pin.sym} 700 330 0 1 {name=l56 lab=n14}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 300 0 0 {name=M14 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 270 0 1 {name=l57 lab=n14}
+C {lab_pin.sym} 820 300 0 0 {name=l58 lab=G}
+C {lab_pin.sym} 860 300 0 1 {name=l59 lab=B}
+C {lab_pin.sym} 860 330 0 1 {name=l60 lab=n15}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M15 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l61 lab=n15}
+C {lab_pin.sym} 980 300 0 0 {name=l62 lab=G}
+C {lab_pin.sym} 1020 300 0 1 {name=l63 lab=B}
+C {lab_pin.sym} 1020 330 0 1 {name=l64 lab=n16}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 300 0 0 {name=M16 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 270 0 1 {name=l65 lab=n16}
+C {lab_pin.sym} 1140 300 0 0 {name=l66 lab=G}
+C {lab_pin.sym} 1180 300 0 1 {name=l67 lab=B}
+C {lab_pin.sym} 1180 330 0 1 {name=l68 lab=n17}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 300 0 0 {name=M17 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 270 0 1 {name=l69 lab=n17}
+C {lab_pin.sym} 1300 300 0 0 {name=l70 lab=G}
+C {lab_pin.sym} 1340 300 0 1 {name=l71 lab=B}
+C {lab_pin.sym} 1340 330 0 1 {name=l72 lab=n18}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 300 0 0 {name=M18 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 270 0 1 {name=l73 lab=n18}
+C {lab_pin.sym} 1460 300 0 0 {name=l74 lab=G}
+C {lab_pin.sym} 1500 300 0 1 {name=l75 lab=B}
+C {lab_pin.sym} 1500 330 0 1 {name=l76 lab=n19}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 300 0 0 {name=M19 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 270 0 1 {name=l77 lab=n19}
+C {lab_pin.sym} 1620 300 0 0 {name=l78 lab=G}
+C {lab_pin.sym} 1660 300 0 1 {name=l79 lab=B}
+C {lab_pin.sym} 1660 330 0 1 {name=l80 lab=n20}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=M20 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l81 lab=n20}
+C {lab_pin.sym} 180 500 0 0 {name=l82 lab=G}
+C {lab_pin.sym} 220 500 0 1 {name=l83 lab=B}
+C {lab_pin.sym} 220 530 0 1 {name=l84 lab=n21}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 500 0 0 {name=M21 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 470 0 1 {name=l85 lab=n21}
+C {lab_pin.sym} 340 500 0 0 {name=l86 lab=G}
+C {lab_pin.sym} 380 500 0 1 {name=l87 lab=B}
+C {lab_pin.sym} 380 530 0 1 {name=l88 lab=n22}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 500 0 0 {name=M22 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 470 0 1 {name=l89 lab=n22}
+C {lab_pin.sym} 500 500 0 0 {name=l90 lab=G}
+C {lab_pin.sym} 540 500 0 1 {name=l91 lab=B}
+C {lab_pin.sym} 540 530 0 1 {name=l92 lab=n23}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 500 0 0 {name=M23 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 470 0 1 {name=l93 lab=n23}
+C {lab_pin.sym} 660 500 0 0 {name=l94 lab=G}
+C {lab_pin.sym} 700 500 0 1 {name=l95 lab=B}
+C {lab_pin.sym} 700 530 0 1 {name=l96 lab=n24}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 500 0 0 {name=M24 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 470 0 1 {name=l97 lab=n24}
+C {lab_pin.sym} 820 500 0 0 {name=l98 lab=G}
+C {lab_pin.sym} 860 500 0 1 {name=l99 lab=B}
+C {lab_pin.sym} 860 530 0 1 {name=l100 lab=D}

@@ -11,7 +11,7 @@ kick inverter} 310 10 0 0 0.2 0.2 {}
 T {MPR: 0.3/0.5, MNR: 0.3/0.13,
 reset inverter, long P
 for low leakage} 750 10 0 0 0.2 0.2 {}
-T {XLP0 to XLP11: twelve pstack units, 120 PMOS of 0.15/10 in series, bias current of a few nA} 1060 -110 0 0 0.2 0.2 {}
+T {XLP0 to XLP11: twelve pstack units, 300 PMOS of 0.15/10 in series with their gates at VSS, bias current of a few nA. Gates on VSS, not VS: the kick moves VS in nanoseconds and the stack nodes could not follow} 1060 -110 0 0 0.2 0.2 {}
 T {XLP0} 1078 108 0 0 0.15 0.15 {}
 T {XLP1} 1178 108 0 0 0.15 0.15 {}
 T {XLP2} 1278 108 0 0 0.15 0.15 {}
@@ -177,7 +177,6 @@ N 2410 440 2410 900 {lab=VSS}
 N 2230 440 2170 440 {lab=VDD}
 N 2470 440 2530 440 {lab=VDD}
 N 2230 360 1200 360 {lab=VS}
-N 1950 360 1950 140 {lab=VS}
 N 1520 410 1520 360 {lab=VS}
 N 1520 470 1520 510 {lab=rs2}
 N 1520 570 1520 610 {lab=rs1}
@@ -466,3 +465,4 @@ C {lab_wire.sym} 340 750 0 0 {name=l51 lab=kickb}
 C {lab_wire.sym} 780 780 0 0 {name=l52 lab=rst}
 C {lab_wire.sym} 1360 720 0 0 {name=l53 lab=VS}
 C {lab_wire.sym} 1580 810 0 0 {name=l54 lab=VR}
+C {lab_pin.sym} 1100 140 0 0 {name=lvssb lab=VSS}

@@ -26,25 +26,29 @@ enkfivetsram is a 16-word by 16-bit retention SRAM macro for IHP SG13G2, built f
 
 ## Blocks
 
-Leaf cells are xschem schematics and the assemblies are SPICE. Besides the blocks of the plan, srcref holds what all rows share: the RGND switch, the write header, the kick follower and its bias. The standby replica is a seventeenth row driver with its own 16 cells, instantiated in the macro top.
+Leaf cells are xschem schematics and the assemblies are SPICE. Besides the blocks of the plan, srcref holds what all rows share: the RGND switch, the write header, the gated rail VDG, the shared standby node VS with its clamp and bias, and the kick. prectl holds the precharge until a replica wordline has fallen. The standby clamp is a row of diode-connected PMOS rather than the plan's NMOS threshold (design note on the shared standby node).
 
 | Cell | Ports | Count |
 |---|---|---|
-| bitcell5t | BL WL VL1 VL2 VDD VSS | 256, and 16 in the replica row |
+| bitcell5t | BL WL VL1 VL2 VDD VSS | 256, 8 replica cells on VR, 16 dummy cells on the replica wordline |
 | colio | BL PRE_N WE D VDD VSS | 16 |
 | sense | BL SAE Q VDD VSS | 16 |
-| rowsrc | SEL_N RPH WPH SLP SLPB KICK K VBN VL1 VL2 VDX RGX VDD VSS RGND | 16, and 1 as the replica |
-| srcref | SLP KICK VR SLPB K VBN VDX RGX VDXR VDD VSS RGND | 1 |
+| rowsrc | SEL_N RPH WPH SLP KICK VL1 VL2 VS VDX RGX VDG VDD VSS RGND | 16 |
+| srcref | SLP KICK RST_N VR VS VDX RGX VDG VDD VSS RGND | 1 |
+| pstack | D G S B | 12, in srcref's bias stack |
+| prectl | PRE_N WR WLD SELD PREC_N VDD VSS | 1 |
 | predec | A0 A1 P0 P1 P2 P3 VDD VSS | 2 |
-| wldrv | PA PB WLEN SEL_N WL VDD VSS | 16 |
+| wldrv | PA PB WLEN SEL_N WL VDD VSS VDG | 16, and 1 for the replica wordline |
 | delaylines | WLREQ RD WR WE SAE SLP WLEN RPH WPH WDRV SEN KICK VDD VSS | 1 |
 | rgnddecap | RGND VSS | 1 |
 | column | WL0..15 VL1_0..15 VL2_0..15 PRE_N WE D SAE Q VDD VSS | 15 |
-| colslice | WL0..15 VL1_0..15 VL2_0..15 SEL_N0 RPH WPH SLP SLPB KICK K VBN VDX RGX PRE_N WE D SAE Q VDD VSS RGND | 1 |
+| colslice | WL0..15 VL1_0..15 VL2_0..15 SEL_N0 RPH WPH SLP KICK VS VDX RGX VDG PRE_N WE D SAE Q VDD VSS RGND | 1, drawn |
 | enkfivetsram | CLK RST_N CEN WEN SLEEP A0..3 D0..15 Q0..15 VDD VSS RGND | top |
 | sram_ctrl | CLK RST_N CEN WEN SLEEP A0..3 D0..15 PRE_N WLREQ RD WR WE SAE SLP AR0..3 DR0..15 VDD VSS | 1 |
 
-In the macro, delaylines gates the controller's SAE with WLEN into SEN for the sense latches, and its WDRV drives the WE input of every colio, so that the bitlines stay precharged through write phase one.
+In the macro, delaylines gates the controller's SAE with WLEN into SEN for the sense latches, and its WDRV drives the WE input of every colio, so that the bitlines stay precharged through write phase one. The columns' PRE_N is prectl's PREC_N.
+
+The column slice (column 0 with the row 0 source driver) is drawn by `layout/colslice.tcl` in Magic (`make layout`), and every macro bench simulates its extracted netlist. signoff/colslice.toml checks its DRC, LVS and read access on its own (design note on the slice layout).
 
 ## Results
 
@@ -87,10 +91,12 @@ Both make a Python environment in build/venv first. `make r4` runs the cell leak
 
 | Folder | Holds |
 |---|---|
-| xschem | leaf cells: bitcell5t, colio, sense, rowsrc, srcref, predec, wldrv, delaylines, rgnddecap |
+| xschem | leaf cells: bitcell5t, colio, sense, rowsrc, srcref, pstack, prectl, predec, wldrv, delaylines, rgnddecap |
+| layout | Magic script of the column slice |
 | spice | assemblies: column, colslice, enkfivetsram |
 | rtl | sram_ctrl and its synthesis script |
-| benches | ngspice testbenches and their stimulus (benches/stim is written by `make stimulus`) |
+| benches | ngspice testbenches and their stimulus (benches/stim is written by `make stimulus`, clampref.spice and leakage.sp by `make decks`) |
 | enkfive | Python measurement, sizing, stimulus and netlist code |
-| signoff | configuration, locked limits and the pending list |
+| signoff | configurations, locked limits and the pending list |
+| tests | pytest tests, their input cases, and the planted faults |
 | doc | design review table and design notes |
