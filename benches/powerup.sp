@@ -16,6 +16,9 @@ vrgnd rgnd_src 0 {rgnd}
 rrgnd rgnd_src rgnd 50
 .endif
 
+* gear stops in the supply ramp (time step too small at the clock pin), trap runs through
+.option method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames

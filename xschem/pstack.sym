@@ -19,4 +19,4 @@ B 5 -22.5 -2.5 -17.5 2.5 {name=G dir=in}
 B 5 17.5 -32.5 22.5 -27.5 {name=S dir=inout}
 B 5 19.921875 -0.078125 20.078125 0.078125 {name=B dir=in}
 T {@name} 25 -40 0 0 0.2 0.2 {}
-T {x25} -15 10 0 0 0.2 0.2 {}
+T {x36} -15 10 0 0 0.2 0.2 {}

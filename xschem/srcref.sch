@@ -11,7 +11,7 @@ kick inverter} 310 10 0 0 0.2 0.2 {}
 T {MPR: 0.3/0.5, MNR: 0.3/0.13,
 reset inverter, long P
 for low leakage} 750 10 0 0 0.2 0.2 {}
-T {XLP0 to XLP11: twelve pstack units, 300 PMOS of 0.15/10 in series with their gates at VSS, bias current of a few nA. Gates on VSS, not VS: the kick moves VS in nanoseconds and the stack nodes could not follow} 1060 -110 0 0 0.2 0.2 {}
+T {XLP0 to XLP11: twelve pstack units, 432 PMOS of 0.15/10 in series with their gates at VSS, bias current of a few nA, standby leakage of the slice under 400 pA at ff_hot. Gates on VSS, not VS: the kick moves VS in nanoseconds and the stack nodes could not follow} 1060 -110 0 0 0.2 0.2 {}
 T {XLP0} 1078 108 0 0 0.15 0.15 {}
 T {XLP1} 1178 108 0 0 0.15 0.15 {}
 T {XLP2} 1278 108 0 0 0.15 0.15 {}
