@@ -1,28 +1,26 @@
 # Bench CPU time
 
-Before the long benches we timed a five-cycle run of the whole macro (idle, two writes, two reads, 100 ns) with the controller as kit transistors, on one core. The deck is the rw deck cut to five cycles.
+CI must fit the whole of `.ci/run` in 12,000 CPU-seconds of simulation, so that it ends within its 120 minutes on a machine of two cores. The last CI run of the first macro took about 24,300 CPU-seconds. Before the second round of work we set an allotment per bench, over its five corners and samples.
 
-| Solver settings | tt (s) | ss_cold (s) |
+| Bench | Runs | Allotment (CPU-s) |
 |---|---|---|
-| reltol 1e-4, maximum step 50 ps, sparse solver | over 900, stopped | not run |
-| reltol 1e-4, maximum step 50 ps, KLU | 336 | not run |
-| reltol 1e-4, maximum step 200 ps, KLU | 254 | 274 |
-| reltol 1e-3, maximum step 200 ps, KLU | 152 | 182 |
+| rw | 5 | 1,300 |
+| retention | 5 | 1,300 |
+| access | 5 | 1,300 |
+| standby | 5 | 1,300 |
+| powerup | 5 | 1,300 |
+| write_margin | 200 | 900 |
+| read_snm | 200 | 900 |
+| hold_snm | 200 | 900 |
+| leakage, junction, cycles5 | 11 | 300 |
+| colslice: DRC, LVS, extraction, slice_read, the layout fault | 5 | 700 |
+| planted circuit faults | | 600 |
+| model, controller bench and flow | | 1,000 |
 
-Each figure includes about 60 to 90 s for the operating point, which goes through gmin stepping. Both reads were correct in every run. The benches use the last row (method gear, reltol 1e-3, KLU through the configuration's spice options).
+## Where the time goes
 
-The sign-off run in CI then gave these CPU times per run (ngspice's total analysis time, one thread each, 8 runs sharing 8 cores):
+One time point of the whole macro costs about 30 ms per Newton iteration on one core (rw at tt, 3,600 transistors, 15,700 equations). Loading the device models takes over 85% of it, and the matrix solution the rest, with KLU or with ngspice's own solver alike (ngspice's breakdown in the run logs of the rw bench). The controller as kit transistors is 478 of the 3,600 devices, the array 1,400 and the row drivers 770. So a cycle of 20 ns costs about 30 CPU-seconds, whatever the solver, and the only large cuts are fewer simulated cycles per bench and a long maximum step where the clock stops.
 
-| Bench | tt (s) | ss_cold (s) | ff_hot (s) | sf_cold (s) | fs_hot (s) |
-|---|---|---|---|---|---|
-| rw | 465 | 503 | 450 | 488 | 455 |
-| retention | 2790 | 2881 | 2674 | 2678 | 2563 |
-| access | 228 | 247 | 240 | 256 | 241 |
-| standby | 283 | 296 | 279 | 274 | 261 |
-| powerup | 185 | 256 | 176 | 201 | 195 |
-| leakage | | | 25 | | |
-| junction | 6 | 5 | 5 | 5 | 5 |
+## CI figures
 
-write_margin takes 16 s per sample on average (24 s at most, 54 minutes for all 200), and read_snm 7 s (13 s at most, 24 minutes). The whole CI run took 55 minutes on 8 cores.
-
-Retention misses the plan's 20 minutes for one bench by a factor of about 2.4. At the rate of rw, its 66 access cycles account for about 35 minutes and the two 1 us holds for about 12, because the maximum step went from 1 ns to 200 ps after the cold corners stopped with a time step too small at RGND. The next step is to give the holds a larger step again and find another cure for the cold stop. This stays on the pending list.
+The CI figures of this round are listed in the pending row ci_cpu, with the CI run that made them.
