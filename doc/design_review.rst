@@ -157,10 +157,11 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
    * - D5
      - A legal sequence stops the simulator with a time step too small at RGND.
      - serious
-     - The cause was srcref's 100 um bias devices, now ten 10 um units each (design note on
-       the time step at RGND).
+     - Not cured. srcref's 100 um bias devices left a node at -6.2 V and are now 10 um
+       units, which removed some stops but not all (design note on the time step at RGND).
      - rw writes a distinct word at every address and reads them back in a scrambled order
-       at every corner (rows ``function`` and ``function_typical``).
+       at every corner (rows ``function`` and ``function_typical``). The stops that remain
+       stand in signoff/pending under the rows they leave unmeasured.
    * - D6
      - The benches take about 24,300 CPU-seconds.
      - serious
@@ -176,7 +177,7 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - Each row clamps on its own diodes while the kick aims at one replica.
      - serious
      - One shared node is both the clamp and the kick's target (D3).
-     - standby; the 40-sample entry row is pending until its bench lands.
+     - standby. The 40-sample entry row is pending (``standby_entry_mc``).
    * - D9
      - Thin oxide holds 1.52 V for the whole of standby.
      - serious

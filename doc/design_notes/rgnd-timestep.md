@@ -1,9 +1,11 @@
 # Time step too small at RGND
 
-Writing a distinct word at each address stopped the rw bench in write phase one with "Timestep too small ... trouble with node rgnd". The same stop came back in the standby bench at an entry, in the power-up ramp (there at a pin driver's input), and about 2 ns into a run started with uic when the method was trap. It did not depend on the solver: gear and trap, KLU and ngspice's own sparse solver, reltol 1e-3 and 1e-4, a larger iteration limit per time point and a series resistor in the RGND decoupling all stopped sooner or later, only at other times.
+Writing a distinct word at each address stops the rw bench with "Timestep too small ... trouble with node rgnd". The same stop comes in the standby bench at an entry, in retention, and in the power-up ramp (there at the clock pin or a pin driver's input). This is not cured. The facts below narrow it.
 
-The named node was not the cause. With every block joined to the bench's RGND through its own 1 ohm resistor, so that the node held nothing but resistors, the stop still named rgnd, which is only the first node that the convergence test reports. A raw dump of the run just before the stop showed one node far outside the rails: the first internal node of srcref's bias stack at -6.2 V. That stack was twelve PMOS of 0.15 by 100 um in series, each with about 100 fF of gate area against a channel that conducts nanoamperes, and the model gives nonsense at that length once the node is pushed off its DC level.
+It does not depend on the solver. Gear and trap, KLU and ngspice's own sparse solver, reltol 1e-3 and 1e-4, a larger iteration limit per time point, a tighter or looser abstol and vntol, and a series resistor in the RGND decoupling all stopped sooner or later, at other times. Each change moves the stop, and a single run that passes a given time proves little.
 
-The stack is now built from the leaf pstack, ten PMOS of 0.15 by 10 um in series, twelve times over. The total length and so the bias current are unchanged. With it, the run that stopped at 2.5 ns with trap and the rw deck that stopped at 52 ns with gear both ran through (scratch copies of the signoff rw deck at tt, schematic), and the macro benches went back to reltol 1e-3 with KLU.
+The named node is not the cause. With every block joined to the bench's RGND through its own 1 ohm resistor, so that the node held nothing but resistors, the stop still named rgnd. It is only the first node that the convergence test reports.
 
-No device of the project is longer than 20 um now (srcref's MGR, a gate-current trim). Leakage runs of the kit's devices at lengths past 20 um should be checked against the kit's own range before they are used.
+A raw dump just before one stop showed the internal nodes of srcref's bias stack far outside the rails: twelve PMOS of 0.15 by 100 um in series left a node at -6.2 V. The stack is now built from the leaf pstack, 36 PMOS of 0.15 by 10 um, with the gates on VSS instead of VS. That removed the stops of two scratch runs (trap at 2.5 ns, and gear at 52 ns, scratch copies of the rw deck at tt, schematic), but the CI run still stops (pending row of the rows concerned). In that run's rw deck at ff_hot, a dump before the stop at 111.8 ns shows every node inside the rails and the delay lines' phase chain (ph15 to ph19) switching, and the stack's nodes only leave the rails in the first picoseconds after a uic start (-35 V at 0.2 ps).
+
+Stops that remain are listed in signoff/pending under the rows they leave unmeasured. The next step is to bisect a stopping deck by block, with the same dump before each stop, to find the device whose model fails to converge.
