@@ -11,19 +11,19 @@ kick inverter} 310 10 0 0 0.2 0.2 {}
 T {MPR: 0.3/0.5, MNR: 0.3/0.13,
 reset inverter, long P
 for low leakage} 750 10 0 0 0.2 0.2 {}
-T {XLP0 to XLP11: twelve pstack units, 432 PMOS of 0.15/10 in series with their gates at VSS, bias current of a few nA, standby leakage of the slice under 400 pA at ff_hot. Gates on VSS, not VS: the kick moves VS in nanoseconds and the stack nodes could not follow} 1060 -110 0 0 0.2 0.2 {}
-T {XLP0} 1078 108 0 0 0.15 0.15 {}
-T {XLP1} 1178 108 0 0 0.15 0.15 {}
-T {XLP2} 1278 108 0 0 0.15 0.15 {}
-T {XLP3} 1378 108 0 0 0.15 0.15 {}
-T {XLP4} 1478 108 0 0 0.15 0.15 {}
-T {XLP5} 1578 108 0 0 0.15 0.15 {}
-T {XLP6} 1678 108 0 0 0.15 0.15 {}
-T {XLP7} 1778 108 0 0 0.15 0.15 {}
-T {XLP8} 1878 108 0 0 0.15 0.15 {}
-T {XLP9} 1978 108 0 0 0.15 0.15 {}
-T {XLP10} 2078 108 0 0 0.15 0.15 {}
-T {XLP11} 2178 108 0 0 0.15 0.15 {}
+T {MLP0 to MLP11: twelve 0.15/100 PMOS in series, bias current of a few nA} 1060 -110 0 0 0.2 0.2 {}
+T {MLP0} 1078 108 0 0 0.15 0.15 {}
+T {MLP1} 1178 108 0 0 0.15 0.15 {}
+T {MLP2} 1278 108 0 0 0.15 0.15 {}
+T {MLP3} 1378 108 0 0 0.15 0.15 {}
+T {MLP4} 1478 108 0 0 0.15 0.15 {}
+T {MLP5} 1578 108 0 0 0.15 0.15 {}
+T {MLP6} 1678 108 0 0 0.15 0.15 {}
+T {MLP7} 1778 108 0 0 0.15 0.15 {}
+T {MLP8} 1878 108 0 0 0.15 0.15 {}
+T {MLP9} 1978 108 0 0 0.15 0.15 {}
+T {MLP10} 2078 108 0 0 0.15 0.15 {}
+T {MLP11} 2178 108 0 0 0.15 0.15 {}
 T {splitter} 2190 190 0 0 0.25 0.25 {}
 T {MSS0 to MSS31:
 0.15/1 each, 32 in
@@ -177,6 +177,7 @@ N 2410 440 2410 900 {lab=VSS}
 N 2230 440 2170 440 {lab=VDD}
 N 2470 440 2530 440 {lab=VDD}
 N 2230 360 1200 360 {lab=VS}
+N 1950 360 1950 140 {lab=VS}
 N 1520 410 1520 360 {lab=VS}
 N 1520 470 1520 510 {lab=rs2}
 N 1520 570 1520 610 {lab=rs1}
@@ -378,18 +379,18 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 7150 80 0 0 {name=MGA l=0.5u w=60u ng=12 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 7150 220 0 0 {name=MGB l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7150 360 0 0 {name=MGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 7370 320 0 0 {name=CVDG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {pstack.sym} 1100 80 3 0 {name=XLP0}
-C {pstack.sym} 1200 80 3 0 {name=XLP1}
-C {pstack.sym} 1300 80 3 0 {name=XLP2}
-C {pstack.sym} 1400 80 3 0 {name=XLP3}
-C {pstack.sym} 1500 80 3 0 {name=XLP4}
-C {pstack.sym} 1600 80 3 0 {name=XLP5}
-C {pstack.sym} 1700 80 3 0 {name=XLP6}
-C {pstack.sym} 1800 80 3 0 {name=XLP7}
-C {pstack.sym} 1900 80 3 0 {name=XLP8}
-C {pstack.sym} 2000 80 3 0 {name=XLP9}
-C {pstack.sym} 2100 80 3 0 {name=XLP10}
-C {pstack.sym} 2200 80 3 0 {name=XLP11}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 80 3 0 {name=MLP0 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 80 3 0 {name=MLP1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 3 0 {name=MLP2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 80 3 0 {name=MLP3 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 80 3 0 {name=MLP4 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 80 3 0 {name=MLP5 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 80 3 0 {name=MLP6 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 80 3 0 {name=MLP7 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 80 3 0 {name=MLP8 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 80 3 0 {name=MLP9 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 80 3 0 {name=MLP10 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 80 3 0 {name=MLP11 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 280 0 1 {name=MSS0,MSS1,MSS2,MSS3,MSS4,MSS5,MSS6,MSS7,MSS8,MSS9,MSS10,MSS11,MSS12,MSS13,MSS14,MSS15,MSS16,MSS17,MSS18,MSS19,MSS20,MSS21,MSS22,MSS23,MSS24,MSS25,MSS26,MSS27,MSS28,MSS29,MSS30,MSS31 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 280 0 0 {name=MSR l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 280 0 0 {name=MGR l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -465,4 +466,3 @@ C {lab_wire.sym} 340 750 0 0 {name=l51 lab=kickb}
 C {lab_wire.sym} 780 780 0 0 {name=l52 lab=rst}
 C {lab_wire.sym} 1360 720 0 0 {name=l53 lab=VS}
 C {lab_wire.sym} 1580 810 0 0 {name=l54 lab=VR}
-C {lab_pin.sym} 1100 140 0 0 {name=lvssb lab=VSS}

@@ -1,22 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 7.5 -22.5 7.5 22.5 {}
-L 4 20 -30 20 -17.5 {}
-L 4 20 17.5 20 30 {}
-L 4 2.5 -15 2.5 15 {}
-L 4 7.5 17.5 20 17.5 {}
-L 4 7.5 -17.5 20 -17.5 {}
-L 4 -20 0 2 0 {}
-B 5 17.5 27.5 22.5 32.5 {name=D dir=inout}
-B 5 -22.5 -2.5 -17.5 2.5 {name=G dir=in}
-B 5 17.5 -32.5 22.5 -27.5 {name=S dir=inout}
-B 5 19.921875 -0.078125 20.078125 0.078125 {name=B dir=in}
-T {@name} 25 -40 0 0 0.2 0.2 {}
-T {x36} -15 10 0 0 0.2 0.2 {}

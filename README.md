@@ -35,7 +35,6 @@ Leaf cells are xschem schematics and the assemblies are SPICE. Besides the block
 | sense | BL SAE Q VDD VSS | 16 |
 | rowsrc | SEL_N RPH WPH SLP KICK VL1 VL2 VS VDX RGX VDG VDD VSS RGND | 16 |
 | srcref | SLP KICK RST_N VR VS VDX RGX VDG VDD VSS RGND | 1 |
-| pstack | D G S B | 12, in srcref's bias stack |
 | prectl | PRE_N WR WLD SELD PREC_N VDD VSS | 1 |
 | predec | A0 A1 P0 P1 P2 P3 VDD VSS | 2 |
 | wldrv | PA PB WLEN SEL_N WL VDD VSS VDG | 16, and 1 for the replica wordline |
@@ -91,7 +90,7 @@ Both make a Python environment in build/venv first. `make r4` runs the cell leak
 
 | Folder | Holds |
 |---|---|
-| xschem | leaf cells: bitcell5t, colio, sense, rowsrc, srcref, pstack, prectl, predec, wldrv, delaylines, rgnddecap |
+| xschem | leaf cells: bitcell5t, colio, sense, rowsrc, srcref, prectl, predec, wldrv, delaylines, rgnddecap |
 | layout | Magic script of the column slice |
 | spice | assemblies: column, colslice, enkfivetsram |
 | rtl | sram_ctrl and its synthesis script |

@@ -9,7 +9,7 @@ In the first macro each row clamped its own sources on a pair of minimum NMOS di
 All sixteen rows share one node, VS. In standby each row ties VL1 and VL2 to VS through MT1 and MT2 (1 um, gate SLP), and its switches are off with their gates at RGND. srcref holds VS with a designed level:
 
 - 32 clamp units, each a diode-connected PMOS of 0.25/4 um from VS to VSS (gate and drain at VSS, body at VDD).
-- A bias current of a few nanoamperes from a stack of 432 PMOS of 0.15/10 um in series (twelve pstack units) with their gates at VSS, split 32 to 1 by a row of 0.15/1 um PMOS whose gates sit on VR. VS gets 32 parts and VR one. The stack was first twelve 0.15/100 um devices with their gates on VS; the model left their inner nodes far outside the rails (design note on the time step at RGND), and the kick moves VS faster than such a stack can follow.
+- A bias current of a few nanoamperes from a stack of twelve 0.15/100 um PMOS with their gates at VS, split 32 to 1 by a row of 0.15/1 um PMOS whose gates sit on VR. VS gets 32 parts and VR one. The model leaves the inner nodes of such long devices far outside the rails at times (design note on the time step at RGND).
 - VR is the replica: eight cells with BL at VDD, WL low and both sources on VR, plus one clamp unit. It is loaded as one thirty-second of the array with its clamp, so VR and VS settle to the same level, and VR is the kick's target.
 
 The clamp then carries most of the bias, and the cells only shift the level. The level moves from 0.33 V to 0.39 V over the corners in the prototype, against 0.17 V to 0.59 V before. The DC level of VR lies within 4 mV of VS at every corner, and the leakage bench prints both (VS 332.2 mV, VR 334.7 mV at ff_hot, schematic, leakage run).
