@@ -51,24 +51,22 @@ The column slice (column 0 with the row 0 source driver) is drawn by `layout/col
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the controller as kit transistors, from one run of `signoff run signoff/enkfivetsram.toml` in CI (its table is build/signoff/enkfivetsram/spec/table.md). The worst corner is given, or the only corner where the row names one. signoff/pending lists what is not met and why.
+No whole CI run of the present design has ended yet. The figures below come from single runs of `signoff sim signoff/enkfivetsram.toml BENCH --corner CORNER` on the schematic with the extracted column slice, and from `signoff run signoff/colslice.toml` (extracted slice alone). signoff/pending lists what is not met, not measured or not built.
 
-| Row | Limit | Value | Corner | From | Run |
-|---|---|---|---|---|---|
-| Write and read back (rw.errors) | 0 bits | 0 at every corner | all five | schematic | rw |
-| Active power at 50 MHz (rw.power_uw) | 150 uW | 106 uW | tt | schematic | rw |
-| Retention, checkerboard and inverse (retention.errors) | 0 bits | 0 at every corner | all five | schematic | retention |
-| Read access, WLEN to Q (access.access_ns) | 4 ns | 1.39 ns (0.90 ns at tt) | fs_hot | schematic | access |
-| Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 99.6 mV | ss_cold | schematic | write_margin |
-| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 130 mV | ff_hot | schematic | read_snm |
-| Standby leakage per bit (leakage.leak_pa_per_bit) | 400 pA | 4130 pA, not met | ff_hot | schematic | leakage |
-| Standby entry, distance from the clamp (standby.entry_dev_pct) | 10 % | 37 %, not met (1.9 % at tt) | ss_cold | schematic | standby |
-| Standby exit to first correct read (standby.exit_read_ns) | 10 ns | 3.3 ns | ss_cold | schematic | standby |
-| Power-up faults (powerup.faults) | 0 | 0 at every corner | all five | schematic | powerup |
-| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.24 uA at most | all five | schematic | junction |
-| Model agreement, controller bench and flow | | not built | | | |
+| Row | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 1.67 ns | tt | access |
+| Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | tt | access |
+| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 8.8 mV | tt | access |
+| Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.01 ns | fs_hot, worst of five | colslice |
+| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 396 pA | ff_hot | leakage |
+| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3560 pA, 2542 pA of it the controller | ff_hot | leakage |
+| Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 273 mV | fs_hot, worst of five | hold_snm |
+| Write-1 margin (write_margin.margin_mv), one sample without mismatch | 50 mV | 376 mV | tt | write_margin |
+| Phase-two read SNM (read_snm.snm_mv), one sample without mismatch | 50 mV | 240 mV | tt | read_snm |
+| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.057 uA | tt | junction |
 
-The project's own rows from the design review are in the same run: the write with the opposite node free ends at 1 in all 200 samples, VL1 stays below 0 V in read phase one at every corner, and a write requested in the standby entry cycle changes nothing. VL1 in read phase two reaches 35 mV at ff_hot against 30 mV, and the first standby entry after the supply ramp lands up to 74 % off the clamp, both open.
+The rw, retention and standby decks still stop with "Timestep too small" at some corners (design note on the time step at RGND), so function, retention and the standby entry of the shared standby node have no figure yet.
 
 ## Sign-off
 
