@@ -6,6 +6,7 @@ access: WLEN to Q, read 0 and read 1 on rows 0 and 15 over the complement, whole
 .include macro.spice
 
 * part 0 reads 0x0000, part 1 reads 0xFFFF, each from its own start state
+.include bias_ic.spice
 .param part=0
 .if (part == 0)
 .include stim/access0_ic.spice

@@ -5,6 +5,7 @@ rw: a distinct word at every address read back in another order, then single-bit
 .include supplies.spice
 .include macro.spice
 .include macro_ic.spice
+.include bias_ic.spice
 .include stim/rw.spice
 .control
 set wr_singlescale
