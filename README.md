@@ -55,11 +55,12 @@ No whole CI run of the present design has ended yet. The figures below come from
 
 | Row | Limit | Value | Corner | Run |
 |---|---|---|---|---|
-| Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 1.67 ns | tt | access |
-| Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | tt | access |
-| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 8.8 mV | tt | access |
+| Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 1.67 ns (1.40 ns at ff_hot) | tt | access |
+| Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | tt and ff_hot | access |
+| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 16.2 mV | ff_hot | access |
+| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | 41 mV at ff_hot, not met (-15 mV at tt) | ff_hot | access |
 | Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.01 ns | fs_hot, worst of five | colslice |
-| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 396 pA | ff_hot | leakage |
+| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 395.9 pA | ff_hot | leakage |
 | Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3560 pA, 2542 pA of it the controller | ff_hot | leakage |
 | Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 273 mV | fs_hot, worst of five | hold_snm |
 | Write-1 margin (write_margin.margin_mv), one sample without mismatch | 50 mV | 376 mV | tt | write_margin |
