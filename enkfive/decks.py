@@ -1,4 +1,4 @@
-"""Write the standby reference include and the leakage bench, which repeat one row and one column."""
+"""Write the standby reference include, the leakage bench and the entry bench, which repeat one row and one column."""
 import argparse
 from pathlib import Path
 
@@ -104,12 +104,76 @@ def leakage():
     return "".join(out)
 
 
+def _stripes(prefix, columns, cell_node):
+    """Lines putting even rows at 0x0000 and odd rows at 0xFFFF, high node of each cell."""
+    nodes = [f"v({cell_node(c, r, 'b' if r % 2 == 0 else 'a')})={{vdd}}" for c in columns for r in ROWS]
+    return "".join(f"{prefix} {node}\n" for node in nodes)
+
+
+ENTRY_SLP_NS = 1.0
+# per cell, as the column carries them
+VL1_WIRE_FF = 1.38
+VL2_WIRE_FF = 2.12
+ENTRY_STOP_NS = 26.0
+
+
+def entry():
+    out = ["entry: one standby entry of the shared reference, the replica and 16 rows with their cells\n",
+           GENERATED,
+           ".include supplies.spice\n",
+           ".include pins.spice\n\n"]
+
+    # inputs
+    out.append("* SLP is the step plus the hold, high in the reference run and stepping up in the entry run.\n"
+               "* Both runs solve the one circuit, so a sample keeps its draws.\n"
+               f"vslp_step slp_step 0 pwl(0 0 {ENTRY_SLP_NS - 0.05:g}n 0 {ENTRY_SLP_NS + 0.05:g}n {{vdd}})\n"
+               "vslp_hold slp_src slp_step {vdd}\n"
+               "xdrv_slp slp_src slp vdrv 0 pindrv\n")
+    out.append("* rows at rest, no access\n")
+    pins = {"rst_n": "{vdd}", "seln": "{vdd}", "wlreq": "0", "rd": "0", "wr": "0", "we": "0", "sae": "0"}
+    for pin, level in pins.items():
+        out.append(f"v{pin} {pin}_src 0 {level}\nxdrv_{pin} {pin}_src {pin} vdrv 0 pindrv\n")
+
+    out.append("\n* kick from SLP, RPH and WPH as in the macro\n")
+    out.append("xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines\n")
+    out.append("\n* shared source switches, standby node and kick, replica cells on VR\n")
+    out.append("xsrcref slp kick rst_n vr vs vdx rgx vdg vdd 0 rgnd srcref\n")
+    out += [f"xrcell{i} vdd 0 vr vr vdd 0 bitcell5t\n" for i in range(8)]
+    out.append("xdecap rgnd 0 rgnddecap\n")
+
+    out.append("\n* row source drivers\n")
+    out += [f"xsrc{r} seln rph wph slp kick vl1_{r} vl2_{r} vs vdx rgx vdg vdd 0 rgnd rowsrc\n" for r in ROWS]
+    out.append("\n* rows of 16 cells, bitlines precharged and wordlines held low, with the column's wire loads\n")
+    for r in ROWS:
+        out += [f"xcell{r}_{c} vdd 0 vl1_{r} vl2_{r} vdd 0 bitcell5t\n" for c in range(16)]
+        out.append(f"xcvl1_{r} vl1_{r} 0 cparasitic C={16 * VL1_WIRE_FF:.2f}f\n"
+                   f"xcvl2_{r} vl2_{r} 0 cparasitic C={16 * VL2_WIRE_FF:.2f}f\n")
+
+    out.append("\n* each source line carries all sixteen low nodes of its row or none\n")
+    out.append(_stripes(".ic", range(16), lambda c, r, n: f"xcell{r}_{c}.{n}"))
+    out += [f".ic v(xrcell{i}.{'b' if i % 2 == 0 else 'a'})={{vdd}}\n" for i in range(8)]
+
+    sources = " ".join(f"v(vl1_{r}) v(vl2_{r})" for r in ROWS)
+    out.append("\n* Both operating points need gmin stepping, which coarser steps shorten.\n"
+               ".options noopiter gminfactor=100\n")
+    out.append("\n.control\nset wr_singlescale\nset wr_vecnames\n"
+               "* DC standby level. .ic holds each cell in its state, a plain op finds the metastable point.\n"
+               f"tran 1p 2p\nwrdata entry_ref.txt v(slp) v(vs) v(vr) {sources}\n"
+               "* from the active operating point, SLP rises once\n"
+               "alter vslp_hold dc=0\n"
+               f"tran 50p {ENTRY_STOP_NS:g}n 0 250p\n"
+               f"wrdata entry.txt v(slp) v(kick) v(vs) v(vr) {sources}\n"
+               "rusage all\n.endc\n.end\n")
+    return "".join(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("benches"))
     args = parser.parse_args()
     (args.out / "clampref.spice").write_text(clampref())
     (args.out / "leakage.sp").write_text(leakage())
+    (args.out / "entry.sp").write_text(entry())
 
 
 if __name__ == "__main__":
