@@ -14,6 +14,8 @@ from .waves import MeasureError, finite, read_table, read_wrdata
 Q = [f"v(q{i})" for i in range(16)]
 REFERENCE = ["v(vsref)", "v(vrref)", "v(refvl1_0)", "v(refvl2_15)"]
 RGND = -0.2
+SOURCES = [f"v(vl{k}_{r})" for r in range(16) for k in (1, 2)]
+ENTRY_AFTER = 20e-9
 
 
 # word checks
@@ -408,6 +410,53 @@ def powerup():
     _print("errors", read_errors(wave, _expect("powerup"), vdd))
 
 
+def entry_level(path, vdd, window=0.005):
+    """DC standby level VS and the replica VR, at the last point of the entry bench's reference run.
+
+    SLP must be high, and every row's sources within window (V) of VS, since each row
+    is tied to VS in standby.
+    """
+    wave = read_wrdata(path, ["v(slp)", "v(vs)", "v(vr)"] + SOURCES)
+    point = {name: float(wave[name][-1]) for name in wave.names}
+    if point["v(slp)"] < 0.9 * vdd:
+        raise MeasureError(f"{path}: SLP is {point['v(slp)']:.3f} V, the reference is not in standby")
+    level = point["v(vs)"]
+    for name in SOURCES:
+        if abs(point[name] - level) > window:
+            raise MeasureError(f"{path}: {name} is {1e3 * point[name]:.1f} mV against VS at {1e3 * level:.1f} mV")
+    return level, point["v(vr)"]
+
+
+def entry_deviation(wave, clamp, vdd, after=ENTRY_AFTER):
+    """Worst |VL - clamp| of any row, after (s) past SLP's one rise, in V and in % of the clamp."""
+    t = wave.time
+    slp = wave["v(slp)"]
+    if slp[0] > 0.1 * vdd:
+        raise MeasureError(f"SLP starts at {slp[0]:.3f} V, not in active mode")
+    rises = measure.crossings(t, slp, vdd / 2, "rise", name="slp")
+    if len(rises) != 1 or measure.crossings(t, slp, vdd / 2, "fall", name="slp").size:
+        raise MeasureError("SLP must rise once and stay high")
+    at = float(rises[0]) + after
+    levels = [measure.value_at(t, wave[name], at, name=name) for name in SOURCES]
+    return deviation(levels, clamp)
+
+
+def entry():
+    vdd = _vdd()
+    folder = _folder()
+    clamp, replica = entry_level(folder / "entry_ref.txt", vdd)
+    wave = read_wrdata(folder / "entry.txt", ["v(slp)", "v(kick)", "v(vs)", "v(vr)"] + SOURCES)
+    kicks = pulses(wave.time, wave["v(kick)"], vdd / 2)
+    if len(kicks) != 1:
+        raise MeasureError(f"{len(kicks)} kick pulses, expected 1")
+    dev, pct = entry_deviation(wave, clamp, vdd)
+    _print("clamp_mv", 1e3 * clamp)
+    _print("vr_offset_mv", 1e3 * (replica - clamp))
+    _print("kick_ns", _ns(kicks[0][1] - kicks[0][0]))
+    _print("entry_dev_mv", 1e3 * dev)
+    _print("entry_dev_pct", pct)
+
+
 def leakage():
     vdd = _vdd()
     cells = [f"v(xslice.xcell{r}_{n})" for r in range(16) for n in "ab"]
@@ -496,7 +545,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"rw": rw, "retention": retention, "access": access, "standby": standby, "powerup": powerup,
                "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "junction": junction,
-               "slice_read": slice_read}
+               "slice_read": slice_read, "entry": entry}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m enkfive.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from enkfive import post
-from enkfive.waves import MeasureError
+from enkfive.waves import MeasureError, Waveform
 
 VDD = 1.2
 
@@ -218,3 +218,122 @@ def test_slice_read_fails_on_missing_or_garbled_files(tmp_path, monkeypatch):
     assert post.main(["slice_read"]) == 1
     (tmp_path / "slice_read1.txt").write_text("time v(wl0) v(sae) v(q)\n0 0 0\n")
     assert post.main(["slice_read"]) == 1
+
+
+# entry bench
+
+CLAMP = 0.34
+
+
+def write_entry_ref(path, vs=CLAMP, vr=0.345, slp=VDD, rows=None):
+    names = ["v(slp)", "v(vs)", "v(vr)"] + post.SOURCES
+    end = [slp, vs, vr] + (rows or [vs] * len(post.SOURCES))
+    start = [0.0] * len(names)
+    path.write_text("time " + " ".join(names) + "\n0 " + " ".join(map(str, start)) + "\n2e-12 " +
+                    " ".join(map(str, end)) + "\n")
+    return path
+
+
+def entry_wave(t, slp_at=2e-9, worst=None, kicks=((2.5e-9, 16.5e-9),), slp_rising=True):
+    """SLP steps at slp_at, every source ramps from 0 towards the clamp; worst = (name, level at slp_at + 20 ns)."""
+    signals = {"v(slp)": step(t, slp_at, slp_rising)}
+    kick = np.zeros_like(t)
+    for rise, fall in kicks:
+        kick += step(t, rise, True) - step(t, fall, True)
+    signals["v(kick)"] = kick
+    signals["v(vs)"] = np.full_like(t, CLAMP)
+    signals["v(vr)"] = np.full_like(t, CLAMP)
+    # a line that reaches the clamp 25 ns after the edge, 1% short of it at 20 ns
+    ramp = np.clip((t - slp_at) / 25e-9, 0, 1)
+    for name in post.SOURCES:
+        signals[name] = CLAMP * (0.95 + 0.05 * ramp)
+    if worst:
+        name, level = worst
+        # linear through level at the measuring time, far off elsewhere
+        at = slp_at + 25e-12 + 20e-9
+        signals[name] = level + (t - at) * 5e6
+    return signals
+
+
+def write_entry(path, t, signals):
+    names = list(signals)
+    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in zip(t, *(signals[n] for n in names)))
+    path.write_text("time " + " ".join(names) + "\n" + rows + "\n")
+    return path
+
+
+def test_entry_level_reads_vs_and_vr(tmp_path):
+    assert post.entry_level(write_entry_ref(tmp_path / "r.txt"), VDD) == pytest.approx((0.34, 0.345))
+
+
+def test_entry_level_fails_off_vs_or_out_of_standby(tmp_path):
+    for index in (0, len(post.SOURCES) - 1):
+        rows = [CLAMP] * len(post.SOURCES)
+        rows[index] = CLAMP + 0.01
+        with pytest.raises(MeasureError, match=post.SOURCES[index].replace("(", r"\(").replace(")", r"\)")):
+            post.entry_level(write_entry_ref(tmp_path / "r.txt", rows=rows), VDD)
+    with pytest.raises(MeasureError, match="standby"):
+        post.entry_level(write_entry_ref(tmp_path / "r.txt", slp=0.0), VDD)
+    with pytest.raises(MeasureError):
+        post.entry_level(tmp_path / "missing.txt", VDD)
+
+
+def test_entry_deviation_at_twenty_ns_after_slp():
+    t = np.linspace(0, 30e-9, 3001)
+    wave = Waveform(t, entry_wave(t))
+    dev, pct = post.entry_deviation(wave, CLAMP, VDD)
+    # 1% short of the clamp at 20 ns; at 10 ns it would read 3%, at 40 ns 0%
+    assert pct == pytest.approx(1.0, abs=0.02)
+    assert dev == pytest.approx(0.01 * CLAMP, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", [post.SOURCES[0], post.SOURCES[-1]])
+@pytest.mark.parametrize("level, pct", [(CLAMP * 0.9, 10.0), (CLAMP * 1.08, 8.0)])
+def test_entry_deviation_takes_the_worst_line_either_side(name, level, pct):
+    t = np.linspace(0, 30e-9, 3001)
+    wave = Waveform(t, entry_wave(t, worst=(name, level)))
+    assert post.entry_deviation(wave, CLAMP, VDD)[1] == pytest.approx(pct, abs=0.05)
+
+
+def test_entry_deviation_fails_on_a_wrong_slp():
+    t = np.linspace(0, 30e-9, 3001)
+    # SLP falling, or rising twice
+    with pytest.raises(MeasureError):
+        post.entry_deviation(Waveform(t, entry_wave(t, slp_rising=False)), CLAMP, VDD)
+    signals = entry_wave(t)
+    signals["v(slp)"] = step(t, 2e-9, True) - step(t, 4e-9, True) + step(t, 6e-9, True)
+    with pytest.raises(MeasureError):
+        post.entry_deviation(Waveform(t, signals), CLAMP, VDD)
+    # measuring time past the data
+    with pytest.raises(MeasureError):
+        post.entry_deviation(Waveform(t, entry_wave(t, slp_at=15e-9)), CLAMP, VDD)
+
+
+def run_entry(tmp_path, monkeypatch, capsys, **wave):
+    t = np.linspace(0, 30e-9, 3001)
+    write_entry_ref(tmp_path / "entry_ref.txt")
+    write_entry(tmp_path / "entry.txt", t, entry_wave(t, **wave))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    code = post.main(["entry"])
+    out = capsys.readouterr().out
+    return code, dict(line.split(" = ") for line in out.splitlines())
+
+
+def test_entry_prints_its_figures(tmp_path, monkeypatch, capsys):
+    code, figures = run_entry(tmp_path, monkeypatch, capsys, worst=(post.SOURCES[5], CLAMP * 0.93))
+    assert code == 0
+    assert float(figures["entry_dev_pct"]) == pytest.approx(7.0, abs=0.05)
+    assert float(figures["entry_dev_mv"]) == pytest.approx(0.07 * 340, abs=0.2)
+    assert float(figures["clamp_mv"]) == pytest.approx(340)
+    assert float(figures["vr_offset_mv"]) == pytest.approx(5.0)
+    assert float(figures["kick_ns"]) == pytest.approx(14.0, abs=0.02)
+
+
+def test_entry_fails_without_one_kick_or_with_a_garbled_file(tmp_path, monkeypatch, capsys):
+    assert run_entry(tmp_path, monkeypatch, capsys, kicks=())[0] == 1
+    assert run_entry(tmp_path, monkeypatch, capsys, kicks=((3e-9, 5e-9), (8e-9, 9e-9)))[0] == 1
+    (tmp_path / "entry.txt").write_text("time v(slp)\n0 0\n1e-9 1.2\n")
+    assert post.main(["entry"]) == 1
+    (tmp_path / "entry_ref.txt").unlink()
+    assert post.main(["entry"]) == 1
