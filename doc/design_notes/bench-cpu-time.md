@@ -27,4 +27,4 @@ write_margin takes 16 s per sample on average (24 s at most, 54 minutes for all 
 
 Retention misses the plan's 20 minutes for one bench by a factor of about 2.4. At the rate of rw, its 66 access cycles account for about 35 minutes and the two 1 us holds for about 12, because the maximum step went from 1 ns to 200 ps after the cold corners stopped with a time step too small at RGND. The next step is to give the holds a larger step again and find another cure for the cold stop. This stays on the pending list.
 
-The entry bench (one standby entry of the shared reference and 16 rows with their cells, two operating points and a 26 ns transient) took 92 s at tt without mismatch on an otherwise idle machine. In its 40-sample run at tt each sample took 90 s to 141 s of ngspice analysis time (116 s on average, about 77 minutes for the row), while the machine also ran eight simulations of another run. Both operating points go through gmin stepping and take about two thirds of it, because the delay lines' long inverter chains do not converge from a plain start. Node sets for every node brought one operating point from about 1000 iterations to 130 in a scratch run, but they must follow each block's inner nets and each mode, so the bench does without them.
+The entry bench (one standby entry of the shared reference and 16 rows with their cells, two operating points and a 26 ns transient) took 92 s at tt without mismatch on an otherwise idle machine. In its 40-sample run at tt each sample took 90 s to 141 s of ngspice analysis time (116 s on average, about 77 minutes for the row), while the machine also ran eight simulations of another run. Both operating points go through gmin stepping and take about two thirds of it, because neither the delay lines nor the source reference converge from a plain start (each alone needs it too). Node sets for every node brought one operating point from about 1000 iterations to 130 in a scratch run, but they must follow each block's inner nets and each mode, so the bench does without them.
