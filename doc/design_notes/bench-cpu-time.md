@@ -24,3 +24,6 @@ One time point of the whole macro costs about 30 ms per Newton iteration on one 
 ## CI figures
 
 The CI figures of this round are listed in the pending row ci_cpu, with the CI run that made them.
+
+The entry bench (one standby entry of the shared reference and 16 rows with their cells, two operating points and a 26 ns transient) took 92 s at tt without mismatch on an otherwise idle machine. In its 40-sample run at tt each sample took 90 s to 141 s of ngspice analysis time (116 s on average, about 77 minutes for the row), while the machine also ran eight simulations of another run. Both operating points go through gmin stepping and take about two thirds of it, because neither the delay lines nor the source reference converge from a plain start (each alone needs it too). Node sets for every node brought one operating point from about 1000 iterations to 130 in a scratch run, but they must follow each block's inner nets and each mode, so the bench does without them.
+
