@@ -157,8 +157,8 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
    * - D5
      - A legal sequence stops the simulator with a time step too small at RGND.
      - serious
-     - Not cured. Solver settings and a shorter bias stack were tried (design note on the
-       time step at RGND).
+     - Cured for runs with uic (bias stack started near its level). Not cured for the
+       standby, retention and powerup decks (design note on the time step at RGND).
      - rw writes a distinct word at every address and reads them back in a scrambled order
        at every corner (rows ``function`` and ``function_typical``). The stops that remain
        stand in signoff/pending under the rows they leave unmeasured.

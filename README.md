@@ -55,6 +55,8 @@ No whole CI run of the present design has ended yet. The figures below come from
 
 | Row | Limit | Value | Corner | Run |
 |---|---|---|---|---|
+| Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | tt | rw |
+| Active power at 50 MHz (rw.power_uw) | 150 uW | 115 uW | tt | rw |
 | Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 1.67 ns (1.40 ns at ff_hot) | tt | access |
 | Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | tt and ff_hot | access |
 | VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 16.2 mV | ff_hot | access |
@@ -67,7 +69,7 @@ No whole CI run of the present design has ended yet. The figures below come from
 | Phase-two read SNM (read_snm.snm_mv), one sample without mismatch | 50 mV | 240 mV | tt | read_snm |
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.057 uA | tt | junction |
 
-The rw, retention and standby decks still stop with "Timestep too small" at some corners (design note on the time step at RGND), so function, retention and the standby entry of the shared standby node have no figure yet.
+The retention, standby and powerup decks still stop with "Timestep too small" (design note on the time step at RGND), so retention and the standby entry of the shared standby node have no figure yet. rw at tt runs through once the bias stack starts near its level (benches/bias_ic.spice); the other corners of rw have not been run since.
 
 ## Sign-off
 
