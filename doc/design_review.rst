@@ -157,11 +157,13 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
    * - D5
      - A legal sequence stops the simulator with a time step too small at RGND.
      - serious
-     - Cured for runs with uic (bias stack started near its level). Not cured for the
-       standby, retention and powerup decks (design note on the time step at RGND).
+     - The stops were NaN left by a Newton failure at a long step, which no shorter step
+       clears. Every macro bench bounds its step to 200 ps where the circuit moves, and
+       the uic decks start the bias stack near its level (design note on the time step at
+       RGND).
      - rw writes a distinct word at every address and reads them back in a scrambled order
-       at every corner (rows ``function`` and ``function_typical``). The stops that remain
-       stand in signoff/pending under the rows they leave unmeasured.
+       at every corner (rows ``function`` and ``function_typical``); the sign-off run of
+       every macro bench at the five corners.
    * - D6
      - The benches take about 24,300 CPU-seconds.
      - serious

@@ -142,3 +142,27 @@ def test_ic_text_sets_the_high_node():
 def test_preload_feeds_the_reads():
     cycles = [Cycle("read", 7), Cycle("write", 7, 0x1234), Cycle("read", 7)]
     assert stimulus.read_words(cycles, {7: 0xBEEF}) == {0: 0xBEEF, 2: 0x1234}
+
+
+def test_grid_has_a_corner_every_spacing_in_each_window():
+    text = stimulus.grid_text([(0.0, 2.0), (10.0, 11.0)], 0.5, "g")
+    body = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(t.rstrip("n")) for t in body[0::2]]
+    assert times == [0.0, 0.5, 1.0, 1.5, 2.0, 10.0, 10.5, 11.0]
+    assert set(body[1::2]) == {"0", "1u"}
+    assert "rgrid grid 0 1meg" in text
+
+
+def test_bad_grid_fails():
+    for windows, spacing in [([(0.0, 1.0)], 0.0), ([(2.0, 1.0)], 0.5), ([(0.0, 5.0), (3.0, 6.0)], 0.5)]:
+        with pytest.raises(MeasureError):
+            stimulus.grid_text(windows, spacing, "g")
+
+
+def test_retention_grid_skips_the_hold_only():
+    cycles = stimulus.retention_cycles()
+    edges = stimulus.schedule(cycles)
+    (a, b), (c, d) = stimulus.retention_grid(cycles)
+    assert a == 0.0 and b == edges[1] + stimulus.RETENTION_SETTLE_NS
+    assert c == edges[2] - stimulus.PERIOD_NS and d == edges[-1] + stimulus.PERIOD_NS
+    assert c - b > 900.0

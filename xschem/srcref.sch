@@ -76,9 +76,10 @@ T {MN2:
 0.3/0.13} 5290 400 0 0 0.2 0.2 {}
 T {MN2K:
 1/0.13} 5550 400 0 0 0.2 0.2 {}
-T {MRX, MRY: 8/0.13, stacked
-RGX-to-RGND switch, stacked
-to halve leakage in standby} 5910 520 0 0 0.2 0.2 {}
+T {MRX: 60/0.45 thick oxide,
+RGX-to-RGND switch: 2.4x the
+drive of an 8/0.13 pair at 2/3
+of its standby leakage} 5910 520 0 0 0.2 0.2 {}
 T {MRG: 1/0.13, ties RGX
 to ground in standby} 6170 400 0 0 0.2 0.2 {}
 T {write and gated supply headers} 6550 -160 0 0 0.25 0.25 {}
@@ -288,13 +289,10 @@ N 5250 220 5260 220 {lab=VDD}
 N 5260 220 5260 80 {lab=VDD}
 N 5250 360 5310 360 {lab=VSS}
 N 5510 360 5570 360 {lab=VSS}
-N 5810 290 5810 460 {lab=grx}
-N 5810 460 5830 460 {lab=grx}
+N 5810 290 5810 360 {lab=grx}
 N 5810 360 5830 360 {lab=grx}
-N 5870 390 5870 430 {lab=rgm}
-N 5870 490 5870 900 {lab=RGND}
+N 5870 390 5870 900 {lab=RGND}
 N 5870 360 5930 360 {lab=VSS}
-N 5870 460 5930 460 {lab=VSS}
 N 5870 330 5870 260 {lab=RGX}
 N 5870 260 6270 260 {lab=RGX}
 N 6130 330 6130 260 {lab=RGX}
@@ -371,8 +369,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 5230 80 0 0 {name=MP2 l=0.3u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_pmos.sym} 5230 220 0 0 {name=MP2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5230 360 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5490 360 0 0 {name=MN2K l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5850 360 0 0 {name=MRX l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5850 460 0 0 {name=MRY l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5850 360 0 0 {name=MRX l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6110 360 0 0 {name=MRG l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6650 80 0 0 {name=MHX l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7150 80 0 0 {name=MGA l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -453,9 +450,7 @@ C {lab_pin.sym} 5170 360 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 5430 360 0 0 {name=l39 lab=KICK}
 C {lab_pin.sym} 5310 360 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 5570 360 0 1 {name=l41 lab=VSS}
-C {lab_wire.sym} 5870 410 0 0 {name=l42 lab=rgm}
 C {lab_pin.sym} 5930 360 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 5930 460 0 1 {name=l44 lab=VSS}
 C {lab_pin.sym} 6050 360 0 0 {name=l45 lab=SLP}
 C {lab_pin.sym} 6130 440 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 6590 80 0 0 {name=l47 lab=SLP}

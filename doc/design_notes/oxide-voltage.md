@@ -15,7 +15,7 @@ The table gives the worst gate-source, gate-drain and drain-source voltage of ea
 | rowsrc write switch MW1 (PMOS) | standby | 0 V, gate-bulk -1.32 V | 0 V | 0 V | all of standby |
 | rowsrc standby ties MT1, MT2 | standby | 0.99 V | 0.99 V | 0 V | all of standby |
 | srcref RGX driver MP2, MP2C, MN2, MN2K | standby | 0.2 V | 0.9 V | about 0.5 V | all of standby |
-| srcref RGX switch MRX, MRY | standby | 0 V | -0.2 V | 0.2 V | all of standby |
+| srcref RGX switch MRX (thick oxide) | standby | 0 V | -0.2 V | 0.2 V | all of standby |
 | srcref headers MHX, MGA, MGB | standby | 0 V | 1.32 V | 1.32 V | all of standby |
 | srcref clamp units MCS, MCR, bias stack MLP, splitter MSS | standby | -0.99 V, gate-bulk -1.32 V | 0.33 V | 0.99 V | all of standby |
 | srcref kick devices MKS, MKF, MK1 to MK3, MKD | standby | 1.32 V | 1.32 V | 1.32 V | all of standby |
@@ -23,7 +23,7 @@ The table gives the worst gate-source, gate-drain and drain-source voltage of ea
 | bitcell | standby | 0.99 V | 1.32 V (access device, BL high) | 0.99 V | all of standby |
 | rowsrc gate drivers MN7 to MN10 | active | 1.52 V | 1.52 V | 1.52 V | while the driver holds its switch off, most of each cycle |
 | rowsrc read switches MR1, MR2 | active | 1.52 V | 1.52 V | 1.52 V | read phase one and write phase one, about 1 ns a cycle |
-| srcref RGX switch MRX, MRY | active | 1.52 V | 1.52 V | 0.2 V | all of active mode |
+| srcref RGX switch MRX (thick oxide) | active | 1.52 V | 1.52 V | 0.2 V | all of active mode |
 | bitcell N11, N12 | active | 1.52 V | 1.52 V | 1.52 V | write phase one, while a node sits at VL2 = RGND |
 
 In standby no device holds more than VDD (1.32 V at ff_hot) across its oxide. In active mode the devices that pass RGND see VDD - RGND, 1.52 V at ff_hot, as the specification's RGND rail implies. That is 15% over VDD and lasts as long as the macro is active. It is the plan's own stress, which the specification accepts by asking for a -0.2 V rail. It is not a finding of this change.

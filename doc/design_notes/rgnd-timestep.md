@@ -1,13 +1,31 @@
 # Time step too small at RGND
 
-Writing a distinct word at each address stops the rw bench with "Timestep too small ... trouble with node rgnd". The same stop comes in the standby bench at an entry, in retention, and in the power-up ramp (there at the clock pin or a pin driver's input). This is not cured. The facts below narrow it.
+Writing a distinct word at each address stopped the rw bench with "Timestep too small ... trouble with node rgnd". The same stop came in standby at the first entry, in retention at the entry, in access at ss_cold, and in the power-up ramp (there naming the clock pin).
 
-It does not depend on the solver. Gear and trap, KLU and ngspice's own sparse solver, reltol 1e-3 and 1e-4, a larger iteration limit per time point, a tighter or looser abstol and vntol, and a series resistor in the RGND decoupling all stopped sooner or later, at other times. Each change moves the stop, and a single run that passes a given time proves little.
+## Cause
 
-The named node is not the cause. With every block joined to the bench's RGND through its own 1 ohm resistor, so that the node held nothing but resistors, the stop still named rgnd. It is only the first node that the convergence test reports.
+The solution turns to NaN and stays NaN. With `set ngdebug` in the run folder's .spiceinit, a scratch copy of the retention deck (part 1, tt, schematic with the extracted slice) printed "non-convergence, node rgnd is nan" at every retry before the stop at 32.0 ns. Once one Newton iterate holds NaN, the kit's PSP devices (OSDI) evaluate the next try from that iterate, so every shorter step fails too, down to the minimum step. The named node means nothing: rgnd is the first free node of the matrix, and NaN reaches every node.
 
-A raw dump just before one stop showed the internal nodes of srcref's bias stack far outside the rails: the twelve PMOS of 0.15 by 100 um in series left a node at -6.2 V. We tried a stack of 0.15 by 10 um devices instead, first with the gates on VS and then on VSS (432 devices for the same current). It removed the stops of two scratch runs (trap at 2.5 ns, and gear at 52 ns, scratch copies of the rw deck at tt, schematic), but a CI run with it still stopped rw at tt, ff_hot and sf_cold and retention at tt, ff_hot and sf_cold. In that run's rw deck at ff_hot, a dump before the stop at 111.8 ns showed every node inside the rails and the delay lines' phase chain (ph15 to ph19) switching, and the stack's nodes left the rails only in the first picoseconds after the uic start (-35 V at 0.2 ps). The 432-device stack also made one write_margin sample take 208 CPU-seconds instead of 21, so it was taken out again and the twelve 100 um devices are back.
+Each stop came when the step had grown long during a slow, wide transition:
 
-Part of the stops come from the start of runs with uic. There every node starts at 0 V, and the bias stack's inner nodes, which carry nanoamperes through 100 fF of gate, are thrown tens of volts outside the rails in the first steps. benches/bias_ic.spice now starts them near their level. With it the access deck at ff_hot, which stopped at 1.76 ns, runs through (1.40 ns access, signoff sim), and rw at tt writes and reads back every address with 0 errors (signoff sim). The standby deck has no uic and still stops at 111.7 ns at tt, so there is at least one more cause.
+| deck (scratch copy, tt unless named) | stop | steps before the stop | what was moving |
+|---|---|---|---|
+| retention, part 1 | 32.0 ns | 0.1, 0.2, 0.4, 0.8 ns | SLP rising over 2 ns into every row and srcref's header gates |
+| standby | 111.7 ns | 2 ns (the bound) | the delay lines' sleep chain (5.2 um devices) |
+| powerup | 61.9 ns | 0.06 to 0.5 ns | every row's hold gate gh1 in the supply ramp |
+| access, ss_cold | 53.3 ns | 0.15 ns | the delay lines' phase chain at 1.08 V |
 
-Stops that remain are listed in signoff/pending under the rows they leave unmeasured. The next step is to bisect a stopping deck by block, with the same dump before each stop, to find the device whose model fails to converge.
+A Newton failure at such a step is normal and a shorter step should follow; here it leaves NaN and nothing follows. Any change that moves the trajectory moves the stop, which is why solver, tolerance and rshunt trials were not conclusive: rshunt 1e12 and 1e16 ran through the retention case, 1e14, 1e15 and 1e18 stopped; trap, reltol 1e-4 and chgtol 1e-12 ran through it, an iteration limit of 100 per point and trtol 50 did not. The bias stack's inner nodes thrown off the rails at uic starts (below) were a second path to the same NaN.
+
+## Fix
+
+- Every macro bench bounds its step to 200 ps: rw, access, standby and powerup in the tran line; retention with a timing grid (benches/stim/retention_grid.spice, corners every 0.5 ns, driving only its own resistor) from reset to 60 ns after the entry and from the exit on, so that the clock-stopped hold still takes steps of up to 10 ns.
+- With the bound, the four scratch copies above ran through their stop times (retention to 45 ns, standby to 130 ns, powerup to 100 ns, access at ss_cold to 70 ns). Iterations per time point fell from about 20 to 3, so the bound costs no CPU time: the retention case took 1019 iterations to 45 ns against 3448 to its stop at 32 ns.
+- benches/bias_ic.spice starts the bias stack of srcref near its level in the uic decks (rw, access).
+- powerup no longer overrides the method with trap, and its pin drivers ramp with VDD, so no pin sits above the macro's supply in the ramp.
+
+Whether the bound holds at every corner is shown by the sign-off run; the README's results table names it.
+
+## Earlier trials
+
+A 432-device bias stack of 0.15 by 10 um devices removed two scratch stops but not the CI stops, and made a write_margin sample take 208 CPU-seconds instead of 21; it was taken out again. A series resistor in the RGND decoupling and 1 ohm per block to RGND left the stop in place.
