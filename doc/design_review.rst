@@ -157,18 +157,19 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
    * - D5
      - A legal sequence stops the simulator with a time step too small at RGND.
      - serious
-     - The stops were NaN left by a Newton failure at a long step, which no shorter step
-       clears. Every macro bench bounds its step to 200 ps where the circuit moves, and
-       the uic decks start the bias stack near its level (design note on the time step at
-       RGND).
+     - The stops were NaN left by a Newton failure, which no shorter step clears. Every
+       macro bench bounds its step to 200 ps where the circuit moves, and the uic decks
+       start the bias stack near its level. standby at ss_cold and powerup at four corners
+       still stop (design note on the time step at RGND).
      - rw writes a distinct word at every address and reads them back in a scrambled order
-       at every corner (rows ``function`` and ``function_typical``); the sign-off run of
-       every macro bench at the five corners.
+       at every corner (rows ``function`` and ``function_typical``, 0 errors at all five
+       in the CI run of commit ce1dcbc); the remaining stops are pending under the rows
+       they leave unmeasured.
    * - D6
      - The benches take about 24,300 CPU-seconds.
      - serious
      - Allotment and CI figures in the design note on bench CPU time.
-     - Not met yet (pending ``ci_cpu``).
+     - Not met: 31,781 CPU-seconds in the CI run of commit ce1dcbc (pending ``ci_cpu``).
    * - D7
      - The leaf schematics show no circuit.
      - minor

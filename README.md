@@ -51,25 +51,30 @@ The column slice (column 0 with the row 0 source driver) is drawn by `layout/col
 
 ## Results
 
-No whole CI run of the present design has ended yet. The figures below come from single runs of `signoff sim signoff/enkfivetsram.toml BENCH --corner CORNER` on the schematic with the extracted column slice, and from `signoff run signoff/colslice.toml` (extracted slice alone). signoff/pending lists what is not met, not measured or not built.
+Figures of the CI run of commit ce1dcbc (`.ci/run` on a clean clone; `signoff run signoff/enkfivetsram.toml`, schematic with the extracted column slice, five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
 
-| Row | Limit | Value | Corner | Run |
+| Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | tt | rw |
-| Active power at 50 MHz (rw.power_uw) | 150 uW | 115 uW | tt | rw |
-| Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 1.67 ns (1.40 ns at ff_hot) | tt | access |
-| Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | tt and ff_hot | access |
-| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 16.2 mV | ff_hot | access |
-| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | 41 mV at ff_hot, not met (-15 mV at tt) | ff_hot | access |
-| Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.01 ns | fs_hot, worst of five | colslice |
-| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 395.9 pA | ff_hot | leakage |
-| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3560 pA, 2542 pA of it the controller | ff_hot | leakage |
-| Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 273 mV | fs_hot, worst of five | hold_snm |
-| Write-1 margin (write_margin.margin_mv), one sample without mismatch | 50 mV | 376 mV | tt | write_margin |
-| Phase-two read SNM (read_snm.snm_mv), one sample without mismatch | 50 mV | 240 mV | tt | read_snm |
-| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.057 uA | tt | junction |
+| Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
+| Retention, checkerboard and inverse over 1 us of standby (retention.errors) | 0 bits | 0 | all five corners | retention |
+| Active power at 50 MHz (rw.power_uw) | 150 uW | 116 uW | tt | rw |
+| Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
+| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.3 mV | ff_hot | access |
+| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.53 mV | ff_hot | access |
+| Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | all five corners | access |
+| Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 102.7 mV | ss_cold | write_margin |
+| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 128.6 mV | ff_hot | read_snm |
+| Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 350.6 mV | tt | hold_snm |
+| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 383.8 pA | ff_hot | leakage |
+| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3535 pA | ff_hot | leakage |
+| Standby entry, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 77.6%, not met (13.0% at tt, 4.8% at sf_cold) | fs_hot | standby |
+| Standby exit, first correct read (standby.exit_read_ns) | 10 ns | 6.88 ns, not measured at ss_cold | fs_hot | standby |
+| Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 12.7%, not met | tt | entry |
+| Power-up faults and entry after the ramp (powerup) | 0 nodes, 10% | 0 and 11.3% at ss_cold; the deck stops at the other corners | ss_cold | powerup |
+| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.215 uA | sf_cold | junction |
+| Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.01 ns | fs_hot | colslice (extracted slice alone) |
 
-The retention, standby and powerup decks still stop with "Timestep too small" (design note on the time step at RGND), so retention and the standby entry of the shared standby node have no figure yet. rw at tt runs through once the bias stack starts near its level (benches/bias_ic.spice); the other corners of rw have not been run since.
+The standby deck stops at ss_cold and the powerup deck at four corners (design note on the time step at RGND). The standby entry misses its window because the kick aims at a replica level VR that is not at the standby level before the entry (design note on the shared standby node). CI took 31,781 CPU-seconds of simulation against the 12,000 allotted (design note on bench CPU time).
 
 ## Sign-off
 

@@ -23,7 +23,26 @@ One time point of the whole macro costs about 30 ms per Newton iteration on one 
 
 ## CI figures
 
-The CI figures of this round are listed in the pending row ci_cpu, with the CI run that made them.
+`.ci/run` on a clean clone of commit ce1dcbc with an empty HOME ran 69 minutes on 8 cores (user time 541 minutes). ngspice's elapsed time per run, summed per bench from the run logs:
+
+| Bench | Runs | Allotment (CPU-s) | CI (CPU-s) | Stops |
+|---|---|---|---|---|
+| rw | 5 | 1,300 | 7,216 | 0 |
+| retention | 5 | 1,300 | 9,016 | 0 |
+| access | 5 | 1,300 | 2,114 | 0 |
+| standby | 5 | 1,300 | 2,327 | 1 (ss_cold) |
+| powerup | 5 | 1,300 | 1,237 | 4 |
+| write_margin | 200 | 900 | 3,928 | 0 |
+| read_snm | 200 | 900 | 1,906 | 0 |
+| hold_snm | 40 | 900 | 104 | 0 |
+| entry | 40 | (none set) | 3,791 | 0 |
+| leakage, junction | 6 | 300 | 141 | 0 |
+| colslice: slice_read | 5 | 700 | 46 | 0 |
+| planted circuit faults | | 600 | not built | |
+| model, controller bench and flow | | 1,000 | not built | |
+| Total | | 12,000 | 31,781 | |
+
+The macro benches cost 1,400 to 1,900 CPU-seconds per corner for rw and retention: rw's 37 cycles take about 9,300 time points at 4.6 Newton iterations each, and retention's two parts read every row back after the hold. The 200 ps step bound that cures most stops (design note on the time step at RGND) raised retention at tt from about 680 to 900 CPU-seconds a part (signoff sim, part 0), and rw at tt from about 1,100 (30 CPU-seconds a cycle before) to 1,436. The allotment is missed by a factor of 2.6; the cuts that remain are fewer simulated cycles (one deck for standby and retention, access folded into rw) and fewer corners for the margin rows' samples.
 
 The entry bench (one standby entry of the shared reference and 16 rows with their cells, two operating points and a 26 ns transient) took 92 s at tt without mismatch on an otherwise idle machine. In its 40-sample run at tt each sample took 90 s to 141 s of ngspice analysis time (116 s on average, about 77 minutes for the row), while the machine also ran eight simulations of another run. Both operating points go through gmin stepping and take about two thirds of it, because neither the delay lines nor the source reference converge from a plain start (each alone needs it too). Node sets for every node brought one operating point from about 1000 iterations to 130 in a scratch run, but they must follow each block's inner nets and each mode, so the bench does without them.
 

@@ -24,7 +24,16 @@ A Newton failure at such a step is normal and a shorter step should follow; here
 - benches/bias_ic.spice starts the bias stack of srcref near its level in the uic decks (rw, access).
 - powerup no longer overrides the method with trap, and its pin drivers ramp with VDD, so no pin sits above the macro's supply in the ramp.
 
-Whether the bound holds at every corner is shown by the sign-off run; the README's results table names it.
+## What remains
+
+In the CI run of commit ce1dcbc (schematic with the extracted slice), rw, retention and access ran through at all five corners, and standby at four. Two decks still stop with NaN:
+
+| deck | corners | stop |
+|---|---|---|
+| standby | ss_cold | 53.7 ns, before the first entry |
+| powerup | tt, ff_hot, sf_cold, fs_hot | 232 ns to 256 ns, after the ramp, around the write and the entry |
+
+For the powerup stop at tt, scratch copies with a 100 ps bound, with reltol 1e-4 and with trap all stopped too (254.7, 254.7 and 233.3 ns). In the trap copy the inner node nb1 of srcref's bias stack stood at -2.9 V at the stop, so that stack is still the first suspect. No kit model parameter or simulator setting that does not change the circuit was found to clear the NaN once it appears. The rows that these stops leave unmeasured stand in signoff/pending.
 
 ## Earlier trials
 

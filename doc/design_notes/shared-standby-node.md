@@ -38,3 +38,18 @@ The controller (654 nA at ff_hot) and the delay lines (98 nA) are not gated. The
 ## Start-up
 
 VR starts from 0 V at power-up and charges through its one bias unit, so at the cold corners it needs far longer than the 140 ns between the supply ramp and the first entry of the powerup bench. The reset holds VR to VS through a three-device NMOS short, so VR follows the strongly biased VS during reset and only has to fall the last tens of millivolts after it.
+
+## Entry at tt
+
+Once the standby deck ran through (200 ps step bound, design note on the time step at RGND), the first entry at tt missed the 10% window: 13.0% (signoff sim standby at tt, schematic with the extracted slice). The deck's waveforms give the cause:
+
+| Node, standby deck at tt | Before entry | During the kick | 2 ns after the kick | DC level in standby |
+|---|---|---|---|---|
+| VR | 324.8 mV | falls to 307.7 mV | 324.4 mV | 337.0 mV (reference array) |
+| VL1 and VL2 of rows 0 and 8 | 0 V | 292.7 mV | 305.7 mV | 336.3 mV (reference array) |
+
+- VR sits 12 mV under its standby level before the entry. The likely cause, not yet checked by a run: the bias stack's gates are on VS, whose level in active mode, with no row on it, differs from standby, so the bias current and with it VR differ too.
+- The kick's follower lands the lines 15 mV under VR, and VR itself sags 17 mV while the kick draws on it.
+- The entry figure is taken 20 ns after the entry, where the kick (19.1 ns) has just ended.
+
+The cures (a bias current that does not follow VS, a kick that does not load its own target, and a kick that ends well before the window) are not built. The row stays pending with this figure.
