@@ -48,8 +48,8 @@ Once the standby deck ran through (200 ps step bound, design note on the time st
 | VR | 324.8 mV | falls to 307.7 mV | 324.4 mV | 337.0 mV (reference array) |
 | VL1 and VL2 of rows 0 and 8 | 0 V | 292.7 mV | 305.7 mV | 336.3 mV (reference array) |
 
-- VR sits 12 mV under its standby level before the entry. The likely cause, not yet checked by a run: the bias stack's gates are on VS, whose level in active mode, with no row on it, differs from standby, so the bias current and with it VR differ too.
+- VR starts from the wrong level. The reset short ties VR to VS, and in active mode VS carries no row, so no cell leakage lifts it and its clamp holds it low: at ff_hot the deck's operating point, with reset held, has VS at 97.3 mV and VR at 97.4 mV (scratch copy of the CI run's standby deck, operating point only), against 332 mV in standby. After the reset, VR climbs on its one bias unit far too slowly: 96 mV at the entry at ff_hot, 41 mV at fs_hot, 324.8 mV at tt. The short thus helps only where VS in active mode lies above the standby level.
 - The kick's follower lands the lines 15 mV under VR, and VR itself sags 17 mV while the kick draws on it.
 - The entry figure is taken 20 ns after the entry, where the kick (19.1 ns) has just ended.
 
-The cures (a bias current that does not follow VS, a kick that does not load its own target, and a kick that ends well before the window) are not built. The row stays pending with this figure.
+The cures (a reset level for VR that is the standby level, for example a short to a replica of VS loaded as in standby; a kick that does not load its own target; and a kick that ends well before the window) are not built. The row stays pending with this figure.
