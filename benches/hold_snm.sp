@@ -8,19 +8,17 @@ rrgnd rgnd_src rgnd 50
 .include pins.spice
 vslp slp_src 0 {vdd}
 vkick kick_src 0 0
-vrst_n rst_n_src 0 {vdd}
 vpre pre_n_src 0 0
 vwe we_src 0 0
 vd d_src 0 0
 xdrv_slp slp_src slp vdrv 0 pindrv
 xdrv_kick kick_src kick vdrv 0 pindrv
-xdrv_rst_n rst_n_src rst_n vdrv 0 pindrv
 xdrv_pre_n pre_n_src pre_n vdrv 0 pindrv
 xdrv_we we_src we vdrv 0 pindrv
 xdrv_d d_src d vdrv 0 pindrv
 
 * standby reference and its replica, as in the macro
-xsrcref slp kick rst_n vr vs vdx rgx vdg vdd 0 rgnd srcref
+xsrcref slp kick vr vs vdx rgx vdg vdd 0 rgnd srcref
 xrcell0 vdd 0 vr vr vdd 0 bitcell5t
 xrcell1 vdd 0 vr vr vdd 0 bitcell5t
 xrcell2 vdd 0 vr vr vdd 0 bitcell5t

@@ -26,9 +26,7 @@ xdrv_d d_src d vdrv 0 pindrv
 * timing, decode and the row's source driver, as in the macro
 xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines
 xwl vdd vdd wlen seln wl vdd 0 vdg wldrv
-vrst_n rst_n_src 0 {vdd}
-xdrv_rst_n rst_n_src rst_n vdrv 0 pindrv
-xsrcref slp kick rst_n vr vs vdx rgx vdg vdd 0 rgnd srcref
+xsrcref slp kick vr vs vdx rgx vdg vdd 0 rgnd srcref
 xrcell0 vdd 0 vr vr vdd 0 bitcell5t
 xrcell1 vdd 0 vr vr vdd 0 bitcell5t
 xrcell2 vdd 0 vr vr vdd 0 bitcell5t

@@ -23,7 +23,7 @@ def clampref():
            "vddref vddref 0 {vdd}\n",
            "vrgref rgref_src 0 {rgnd}\n",
            "rrgref rgref_src rgref 50\n",
-           "xrefsrc vddref 0 vddref vrref vsref vdxref rgxref vdgref vddref 0 rgref srcref\n"]
+           "xrefsrc vddref 0 vrref vsref vdxref rgxref vdgref vddref 0 rgref srcref\n"]
     out += [f"xrefrc{i} vddref 0 vrref vrref vddref 0 bitcell5t\n" for i in range(8)]
     out += [f"xrefrow{r} vddref 0 0 vddref 0 refvl1_{r} refvl2_{r} vsref vdxref rgxref vdgref vddref 0 rgref rowsrc\n"
             for r in ROWS]
@@ -78,7 +78,7 @@ def leakage():
     out.append("xprec pre_n wr wld seld prec_n vddw 0 prectl\n")
 
     out.append("\n* shared reference and replica cells\n")
-    out.append("xsrcref slp kick rst_n vr vs vdx rgx vdg vddq 0 rgq srcref\n")
+    out.append("xsrcref slp kick vr vs vdx rgx vdg vddq 0 rgq srcref\n")
     out += [f"xrcell{i} vddq 0 vr vr vddq 0 bitcell5t\n" for i in range(8)]
 
     out.append("\n* rows 1 to 15\n")
@@ -130,14 +130,14 @@ def entry():
                "vslp_hold slp_src slp_step {vdd}\n"
                "xdrv_slp slp_src slp vdrv 0 pindrv\n")
     out.append("* rows at rest, no access\n")
-    pins = {"rst_n": "{vdd}", "seln": "{vdd}", "wlreq": "0", "rd": "0", "wr": "0", "we": "0", "sae": "0"}
+    pins = {"seln": "{vdd}", "wlreq": "0", "rd": "0", "wr": "0", "we": "0", "sae": "0"}
     for pin, level in pins.items():
         out.append(f"v{pin} {pin}_src 0 {level}\nxdrv_{pin} {pin}_src {pin} vdrv 0 pindrv\n")
 
     out.append("\n* kick from SLP, RPH and WPH as in the macro\n")
     out.append("xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines\n")
     out.append("\n* shared source switches, standby node and kick, replica cells on VR\n")
-    out.append("xsrcref slp kick rst_n vr vs vdx rgx vdg vdd 0 rgnd srcref\n")
+    out.append("xsrcref slp kick vr vs vdx rgx vdg vdd 0 rgnd srcref\n")
     out += [f"xrcell{i} vdd 0 vr vr vdd 0 bitcell5t\n" for i in range(8)]
     out.append("xdecap rgnd 0 rgnddecap\n")
 

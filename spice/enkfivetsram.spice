@@ -26,7 +26,7 @@ xwl14 PA2 PB3 WLEN SEL_N14 WL14 VDD VSS VDG wldrv
 xwl15 PA3 PB3 WLEN SEL_N15 WL15 VDD VSS VDG wldrv
 
 * shared source switches, standby node and kick
-xsrcref SLP KICK RST_N VR VS VDX RGX VDG VDD VSS RGND srcref
+xsrcref SLP KICK VR VS VDX RGX VDG VDD VSS RGND srcref
 * replica cells on VR, data 1 on the bitline side as the array's worst leak
 xrcell0 VDD VSS VR VR VDD VSS bitcell5t
 xrcell1 VDD VSS VR VR VDD VSS bitcell5t

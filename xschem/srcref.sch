@@ -8,9 +8,6 @@ T {Source reference: standby node, replica, kick and shared switches} 40 -260 0 
 T {control inverters} 140 -160 0 0 0.25 0.25 {}
 T {MPK: 1/0.13, MNK: 0.2/0.13,
 kick inverter} 310 10 0 0 0.2 0.2 {}
-T {MPR: 0.3/0.5, MNR: 0.3/0.13,
-reset inverter, long P
-for low leakage} 750 10 0 0 0.2 0.2 {}
 T {MLP0 to MLP11: twelve 0.15/100 PMOS in series, bias current of a few nA} 1060 -110 0 0 0.2 0.2 {}
 T {MLP0} 1078 108 0 0 0.15 0.15 {}
 T {MLP1} 1178 108 0 0 0.15 0.15 {}
@@ -37,11 +34,6 @@ diode-connected,
 on VS} 1980 480 0 0 0.2 0.2 {}
 T {MCR: 0.25/4, the same
 clamp, one unit on VR} 2560 480 0 0 0.2 0.2 {}
-T {reset short} 1400 300 0 0 0.25 0.25 {}
-T {MRS1 to MRS3: 0.15/0.13,
-reset short VR to VS,
-three in series
-for low leakage} 1610 470 0 0 0.2 0.2 {}
 T {MGR: 0.15/20,
 gate-leakage
 trim on VR} 2800 180 0 0 0.2 0.2 {}
@@ -114,11 +106,6 @@ N 660 250 660 900 {lab=VSS}
 N 660 220 670 220 {lab=VSS}
 N 670 220 670 250 {lab=VSS}
 N 670 250 660 250 {lab=VSS}
-N 620 80 600 80 {lab=RST_N}
-N 600 80 600 220 {lab=RST_N}
-N 600 220 620 220 {lab=RST_N}
-N 660 110 660 190 {lab=rst}
-N 660 150 720 150 {lab=rst}
 N 1100 60 1100 0 {lab=VDD}
 N 1100 100 1100 140 {lab=VS}
 N 1070 60 1070 0 {lab=VDD}
@@ -179,16 +166,6 @@ N 2230 440 2170 440 {lab=VDD}
 N 2470 440 2530 440 {lab=VDD}
 N 2230 360 1200 360 {lab=VS}
 N 1950 360 1950 140 {lab=VS}
-N 1520 410 1520 360 {lab=VS}
-N 1520 470 1520 510 {lab=rs2}
-N 1520 570 1520 610 {lab=rs1}
-N 1480 440 1460 440 {lab=rst}
-N 1460 440 1460 640 {lab=rst}
-N 1460 640 1480 640 {lab=rst}
-N 1460 540 1480 540 {lab=rst}
-N 1520 440 1580 440 {lab=VSS}
-N 1520 540 1580 540 {lab=VSS}
-N 1520 640 1580 640 {lab=VSS}
 N 2470 360 3210 360 {lab=VR}
 N 2710 360 2710 280 {lab=VR}
 N 2710 280 2730 280 {lab=VR}
@@ -338,21 +315,12 @@ N 3610 80 3610 750 {lab=kickb}
 N 3410 220 3410 750 {lab=kickb}
 N 3930 360 3930 750 {lab=kickb}
 N 4770 360 4770 750 {lab=kickb}
-N 60 720 600 720 {lab=RST_N}
-N 600 220 600 720 {lab=RST_N}
-N 720 780 1460 780 {lab=rst}
-N 720 150 720 780 {lab=rst}
-N 1460 640 1460 780 {lab=rst}
 N 1300 720 4330 720 {lab=VS}
 N 1300 360 1300 720 {lab=VS}
 N 4330 420 4330 720 {lab=VS}
-N 1520 810 3630 810 {lab=VR}
-N 1520 670 1520 810 {lab=VR}
 N 3170 360 3170 810 {lab=VR}
-N 3630 220 3630 810 {lab=VR}
 C {ipin.sym} 60 -120 0 0 {name=p1 lab=SLP}
 C {ipin.sym} 60 150 0 0 {name=p2 lab=KICK}
-C {ipin.sym} 60 720 0 0 {name=p3 lab=RST_N}
 C {iopin.sym} 3210 360 0 0 {name=p4 lab=VR}
 C {iopin.sym} 1200 360 0 1 {name=p5 lab=VS}
 C {iopin.sym} 6850 150 0 0 {name=p6 lab=VDX}
@@ -363,8 +331,6 @@ C {iopin.sym} 40 900 0 1 {name=p10 lab=VSS}
 C {iopin.sym} 5130 900 0 1 {name=p11 lab=RGND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 80 0 0 {name=MPK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 0 {name=MNK l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 80 0 0 {name=MPR l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 220 0 0 {name=MNR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5230 80 0 0 {name=MP2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5230 220 0 0 {name=MP2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5230 360 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -406,9 +372,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4210 360 0 0 {name=MK3 l=0.13u w=8u ng=4 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 4210 460 0 0 {name=MK3S l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3110 390 0 0 {name=CKB model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2930 440 0 0 {name=MVR l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 640 2 1 {name=MRS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 540 2 1 {name=MRS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 440 2 1 {name=MRS3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1150 60 0 0 {name=l1 lab=nb1}
 C {lab_wire.sym} 1250 60 0 0 {name=l2 lab=nb2}
 C {lab_wire.sym} 1350 60 0 0 {name=l3 lab=nb3}
@@ -426,11 +389,6 @@ C {lab_pin.sym} 2530 280 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 2170 440 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 2530 440 0 1 {name=l16 lab=VDD}
 C {lab_wire.sym} 1950 250 0 0 {name=l17 lab=VS}
-C {lab_wire.sym} 1520 490 0 0 {name=l18 lab=rs2}
-C {lab_wire.sym} 1520 590 0 0 {name=l19 lab=rs1}
-C {lab_pin.sym} 1580 440 0 1 {name=l20 lab=VSS}
-C {lab_pin.sym} 1580 540 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 1580 640 0 1 {name=l22 lab=VSS}
 C {lab_wire.sym} 3770 410 0 0 {name=l23 lab=fds}
 C {lab_pin.sym} 3710 360 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 3830 220 0 1 {name=l25 lab=VDD}
@@ -458,6 +416,6 @@ C {lab_wire.sym} 7170 150 0 0 {name=l48 lab=vg}
 C {lab_pin.sym} 7050 220 0 0 {name=l49 lab=SLP}
 C {lab_pin.sym} 6550 900 0 0 {name=l50 lab=VSS}
 C {lab_wire.sym} 340 750 0 0 {name=l51 lab=kickb}
-C {lab_wire.sym} 780 780 0 0 {name=l52 lab=rst}
 C {lab_wire.sym} 1360 720 0 0 {name=l53 lab=VS}
 C {lab_wire.sym} 1580 810 0 0 {name=l54 lab=VR}
+C {lab_pin.sym} 3630 220 0 0 {name=l90 lab=VR}
