@@ -34,7 +34,7 @@ Leaf cells are xschem schematics and the assemblies are SPICE. Besides the block
 | colio | BL PRE_N WE D VDD VSS | 16 |
 | sense | BL SAE Q VDD VSS | 16 |
 | rowsrc | SEL_N RPH WPH SLP KICK VL1 VL2 VS VDX RGX VDG VDD VSS RGND | 16 |
-| srcref | SLP KICK RST_N VR VS VDX RGX VDG VDD VSS RGND | 1 |
+| srcref | SLP KICK VR VS VDX RGX VDG VDD VSS RGND | 1 |
 | prectl | PRE_N WR WLD SELD PREC_N VDD VSS | 1 |
 | predec | A0 A1 P0 P1 P2 P3 VDD VSS | 2 |
 | wldrv | PA PB WLEN SEL_N WL VDD VSS VDG | 16, and 1 for the replica wordline |
@@ -65,16 +65,16 @@ Figures of the CI run of commit ce1dcbc (`.ci/run` on a clean clone; `signoff ru
 | Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 102.7 mV | ss_cold | write_margin |
 | Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 128.6 mV | ff_hot | read_snm |
 | Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 350.6 mV | tt | hold_snm |
-| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 383.8 pA | ff_hot | leakage |
-| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3535 pA | ff_hot | leakage |
-| Standby entry, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 77.6%, not met (13.0% at tt, 4.8% at sf_cold) | fs_hot | standby |
-| Standby exit, first correct read (standby.exit_read_ns) | 10 ns | 6.88 ns, not measured at ss_cold | fs_hot | standby |
-| Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 12.7%, not met | tt | entry |
-| Power-up faults and entry after the ramp (powerup) | 0 nodes, 10% | 0 and 11.3% at ss_cold; the deck stops at the other corners | ss_cold | powerup |
+| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 383.2 pA (383.8 pA in the CI run) | ff_hot | leakage, signoff sim, commit 0f3fc2a |
+| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3547 pA (3535 pA in the CI run), 2555 pA of it the controller | ff_hot | leakage, signoff sim, commit 0f3fc2a |
+| Standby entry, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 11.7%, not met (9.6% at tt, 9.5% at fs_hot, 4.0% at sf_cold); not measured at ss_cold | ff_hot | standby, signoff sim at each corner, commit 0f3fc2a |
+| Standby exit, first correct read (standby.exit_read_ns) | 10 ns | 6.88 ns; not measured at ss_cold | fs_hot | standby, as above |
+| Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 13.9%, not met (12.7% in the CI run, with the reset short) | tt | entry, signoff sim, commit 0f3fc2a |
+| Power-up faults and entry after the ramp (powerup) | 0 nodes, 10% | 0 and 25.7% at fs_hot; the deck stops at the other corners | fs_hot | powerup, signoff sim at each corner, commit 0f3fc2a |
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.215 uA | sf_cold | junction |
 | Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.01 ns | fs_hot | colslice (extracted slice alone) |
 
-The standby deck stops at ss_cold and the powerup deck at four corners (design note on the time step at RGND). The standby entry misses its window because the kick aims at a replica level VR that is not at the standby level before the entry (design note on the shared standby node). CI took 31,781 CPU-seconds of simulation against the 12,000 allotted (design note on bench CPU time).
+The standby and powerup rows come from single runs after the reset short of srcref was taken out; the other rows did not change with it, as the short is off outside reset, except retention, which was rerun at every corner: 0 errors at all five. The standby deck stops at ss_cold and the powerup deck at four corners (design note on the time step at RGND). The standby entry still misses at ff_hot, where the kick lands under its target (design note on the shared standby node). CI took 31,781 CPU-seconds of simulation against the 12,000 allotted (design note on bench CPU time).
 
 ## Sign-off
 

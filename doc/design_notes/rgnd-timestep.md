@@ -33,6 +33,8 @@ In the CI run of commit ce1dcbc (schematic with the extracted slice), rw, retent
 | standby | ss_cold | 53.7 ns, before the first entry |
 | powerup | tt, ff_hot, sf_cold, fs_hot | 232 ns to 256 ns, after the ramp, around the write and the entry |
 
+After the reset short of srcref was taken out (design note on the shared standby node), single signoff sim runs of the two decks at each corner stopped as follows: standby at ss_cold at 97.5 ns, powerup at tt, ss_cold, ff_hot and sf_cold between 232 and 339 ns; powerup ran through at fs_hot and standby at the other four corners.
+
 For the powerup stop at tt, scratch copies with a 100 ps bound, with reltol 1e-4 and with trap all stopped too (254.7, 254.7 and 233.3 ns). In the trap copy the inner node nb1 of srcref's bias stack stood at -2.9 V at the stop, so that stack is still the first suspect. No kit model parameter or simulator setting that does not change the circuit was found to clear the NaN once it appears. The rows that these stops leave unmeasured stand in signoff/pending.
 
 ## Earlier trials

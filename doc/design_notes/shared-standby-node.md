@@ -37,19 +37,26 @@ The controller (654 nA at ff_hot) and the delay lines (98 nA) are not gated. The
 
 ## Start-up
 
-VR starts from 0 V at power-up and charges through its one bias unit, so at the cold corners it needs far longer than the 140 ns between the supply ramp and the first entry of the powerup bench. The reset holds VR to VS through a three-device NMOS short, so VR follows the strongly biased VS during reset and only has to fall the last tens of millivolts after it.
+VR starts from 0 V at power-up and charges through its one bias unit, so at the cold corners it needs far longer than the 140 ns between the supply ramp and the first entry of the powerup bench. A reset short from VR to VS was tried to start VR fast; it set VR to the active level of VS, far under the standby level at the hot corners, and was taken out (below).
 
-## Entry at tt
+## Entry and the reset short
 
-Once the standby deck ran through (200 ps step bound, design note on the time step at RGND), the first entry at tt missed the 10% window: 13.0% (signoff sim standby at tt, schematic with the extracted slice). The deck's waveforms give the cause:
+Once the standby deck ran through (200 ps step bound, design note on the time step at RGND), the first entry missed the 10% window at three corners in the CI run of commit ce1dcbc: 13.0% at tt, 63.5% at ff_hot and 77.6% at fs_hot (4.8% at sf_cold; the deck stops at ss_cold). The deck's waveforms at tt:
 
 | Node, standby deck at tt | Before entry | During the kick | 2 ns after the kick | DC level in standby |
 |---|---|---|---|---|
 | VR | 324.8 mV | falls to 307.7 mV | 324.4 mV | 337.0 mV (reference array) |
 | VL1 and VL2 of rows 0 and 8 | 0 V | 292.7 mV | 305.7 mV | 336.3 mV (reference array) |
 
-- VR starts from the wrong level. The reset short ties VR to VS, and in active mode VS carries no row, so no cell leakage lifts it and its clamp holds it low: at ff_hot the deck's operating point, with reset held, has VS at 97.3 mV and VR at 97.4 mV (scratch copy of the CI run's standby deck, operating point only), against 332 mV in standby. After the reset, VR climbs on its one bias unit far too slowly: 96 mV at the entry at ff_hot, 41 mV at fs_hot, 324.8 mV at tt. The short thus helps only where VS in active mode lies above the standby level.
+- VR started from the wrong level. A reset short tied VR to VS, and in active mode VS carries no row, so no cell leakage lifts it and its clamp holds it low: at ff_hot the deck's operating point, with reset held, had VS at 97.3 mV and VR at 97.4 mV (scratch copy of the CI run's standby deck, operating point only), against 332 mV in standby. After the reset, VR climbed on its one bias unit far too slowly: 96 mV at the entry at ff_hot, 41 mV at fs_hot, 324.8 mV at tt. The short helped only where VS in active mode lies above the standby level.
 - The kick's follower lands the lines 15 mV under VR, and VR itself sags 17 mV while the kick draws on it.
-- The entry figure is taken 20 ns after the entry, where the kick (19.1 ns) has just ended.
+- The entry figure is taken 20 ns after the entry, where the kick (19.1 ns at tt) has just ended.
 
-The cures (a reset level for VR that is the standby level, for example a short to a replica of VS loaded as in standby; a kick that does not load its own target; and a kick that ends well before the window) are not built. The row stays pending with this figure.
+Fix: the reset short (MRS1 to MRS3, with its inverter MPR and MNR and the RST_N port) is gone. With it gone, the operating point puts VR at 335.0 mV at ff_hot and 337.0 mV at fs_hot (scratch operating points, against 332.2 and 330.7 mV in standby).
+
+| standby.entry_dev_pct (signoff sim, one corner each, schematic with the extracted slice) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| with the reset short (CI run of commit ce1dcbc) | 13.0% | stops | 63.5% | 4.8% | 77.6% |
+| without it | 9.6% | stops at 97.5 ns | 11.7% | 4.0% | 9.5% |
+
+VR now starts at 0 V at power-up and charges through its one bias unit alone, so the first entry after the supply ramp waits on that (row standby_entry_after_ramp, pending). The rest of the miss at ff_hot is the kick's own offset and its length; a kick that does not load its own target and ends well before the 20 ns mark is not built.

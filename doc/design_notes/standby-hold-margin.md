@@ -4,7 +4,7 @@ In standby every row ties VL1 and VL2 to the shared node VS, so a cell holds its
 
 ## The level
 
-The level is the operating point of VR in srcref, with SLP high, KICK low and RST_N high through the bench's pin drivers, and the eight replica cells on VR as in the macro. VR carries one thirty-second of the bias with one clamp unit and eight cells, which is one thirty-second of the array with its 32 clamp units, so its DC level is that of VS under the whole array. The bench holds no array, so its own VS lacks the cells' leakage and is not the level. Taking VR keeps the bench small and still follows the reference and its mismatch in each sample.
+The level is the operating point of VR in srcref, with SLP high and KICK low through the bench's pin drivers, and the eight replica cells on VR as in the macro. VR carries one thirty-second of the bias with one clamp unit and eight cells, which is one thirty-second of the array with its 32 clamp units, so its DC level is that of VS under the whole array. The bench holds no array, so its own VS lacks the cells' leakage and is not the level. Taking VR keeps the bench small and still follows the reference and its mismatch in each sample.
 
 The replica cells hold alternate states through 1 ohm from their high node to VDD, as read_snm holds its neighbours, so the operating point cannot settle at their metastable point.
 
