@@ -145,7 +145,8 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
        the cold corners.
      - serious
      - One shared node VS with a clamp of 32 PMOS diodes carrying a designed bias current,
-       and a replica VR loaded as a thirty-second of the array as the kick's target.
+       and a replica VR loaded as a thirty-second of the array as the kick's target. A
+       reset short from VR to VS set VR to the active level of VS and was taken out.
      - standby and powerup (rows ``standby_entry`` and ``standby_entry_after_ramp``), the
        hold_snm bench's gmin check (design note on the standby hold margin). The recorded
        gmin run of the entry figures is pending.
