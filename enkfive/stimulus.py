@@ -252,7 +252,7 @@ def retention_grid(cycles, period=PERIOD_NS, first=FIRST_EDGE_NS):
     return [(0.0, entry + RETENTION_SETTLE_NS), (exit_ - period, edges[-1] + period)]
 
 
-# entry to a settled standby level, measured on the schematic at every corner
+# past the kick, 17 to 27 ns in the standby runs, and its release
 RETENTION_SETTLE_NS = 60.0
 GRID_NS = 0.5
 
@@ -307,6 +307,8 @@ SEQUENCES = {"rw": [(rw_cycles(), None, None)], "cycles5": [(five_cycles(), None
              "standby": [(standby_cycles(), None, None)],
              "powerup": [(powerup_cycles(), None, None)]}
 TIMES = {"powerup": (POWERUP_FIRST_NS, POWERUP_RESET_NS)}
+# step grids of the decks whose holds take long steps
+GRIDS = {"retention": retention_grid}
 
 
 def part_name(bench, part):
@@ -327,10 +329,12 @@ def main(argv=None):
             (out / f"{name}.spice").write_text(spice(cycles, name, first=first, reset=reset))
             if start:
                 (out / f"{name}_ic.spice").write_text(ic_text(start, name, q))
-            if bench == "retention" and part == 0:
-                (out / "retention_grid.spice").write_text(grid_text(retention_grid(cycles), GRID_NS, "retention_grid"))
             if any(c.kind == "read" and not c.sleep for c in cycles):
                 (out / f"{name}.expect").write_text(expect_text(cycles, first=first, preload=start))
+        if bench in GRIDS:
+            # the parts share one timing, so the first part's cycles place the grid
+            grid = GRIDS[bench](parts[0][0], first=first)
+            (out / f"{bench}_grid.spice").write_text(grid_text(grid, GRID_NS, f"{bench}_grid"))
 
 
 if __name__ == "__main__":
