@@ -39,12 +39,15 @@ gate-leakage
 trim on VR} 2800 180 0 0 0.2 0.2 {}
 T {MVR: 2/2, VR
 decoupling MOS cap} 2980 480 0 0 0.2 0.2 {}
-T {CKB: 2.3x2.3 um MIM,
-kickback cancel on VR} 3130 480 0 0 0.2 0.2 {}
+T {CKB: 2.07x2.07 um MIM,
+cancels MKF's kickback on VR
+to a few mV at every corner} 3130 480 0 0 0.2 0.2 {}
 T {kick} 3490 -160 0 0 0.25 0.25 {}
 T {MKS charges K, the follower MKF sets K one threshold above VR,
 MFD mirrors into the MK3 sink on VS, MK1 and MK2 drive VS toward VR.
-MKD, MFDD, MKMD pull down outside the kick.} 3490 -120 0 0 0.2 0.2 {}
+MKD, MFDD, MKMD pull down outside the kick.
+The sink follows kickd, one stage after kickb, so that it stops only
+once MKS and MK1 are off: stopping it first dumps 14 mV onto VS.} 3490 -120 0 0 0.2 0.2 {}
 T {MKS: 8/0.5
 MKF: 12/0.13} 3860 10 0 0 0.2 0.2 {}
 T {MFD, MFDS:
@@ -56,7 +59,8 @@ T {MFDD:
 T {MK3, MK3S:
 8/0.13} 4270 520 0 0 0.2 0.2 {}
 T {MK1: 16/0.13
-MK2: 9/0.13} 4620 190 0 0 0.2 0.2 {}
+MK2: 12/0.13, as MKF
+so that VS lands on VR} 4620 190 0 0 0.2 0.2 {}
 T {MKMD:
 0.5/0.13} 4870 400 0 0 0.2 0.2 {}
 T {RGX switch to RGND} 5130 -160 0 0 0.25 0.25 {}
@@ -84,6 +88,8 @@ T {MGD: 1/0.13, VDG
 pull-down in standby} 7210 400 0 0 0.2 0.2 {}
 T {CVDG: 20x20 um MIM,
 VDG decoupling at WL rise} 7390 420 0 0 0.2 0.2 {}
+T {MPKD: 2/0.13, MNKD: 1/0.13,
+kickd for the sink} 510 200 0 0 0.2 0.2 {}
 N 220 50 220 0 {lab=VDD}
 N 220 80 230 80 {lab=VDD}
 N 230 80 230 50 {lab=VDD}
@@ -199,7 +205,7 @@ N 3760 490 3770 490 {lab=VSS}
 N 3770 360 3710 360 {lab=VSS}
 N 3770 220 3830 220 {lab=VDD}
 N 3810 360 3810 290 {lab=fd}
-N 3810 460 3850 460 {lab=KICK}
+N 3810 460 3850 460 {lab=kickd}
 N 3730 80 3610 80 {lab=kickb}
 N 3730 220 3630 220 {lab=VR}
 N 3470 190 3470 150 {lab=K}
@@ -225,7 +231,7 @@ N 4240 360 4240 460 {lab=VSS}
 N 4230 460 4240 460 {lab=VSS}
 N 4240 460 4240 490 {lab=VSS}
 N 4240 490 4230 490 {lab=VSS}
-N 4190 460 4150 460 {lab=KICK}
+N 4190 460 4150 460 {lab=kickd}
 N 3770 150 4530 150 {lab=K}
 N 4530 150 4530 190 {lab=K}
 N 4530 250 4530 330 {lab=kmid}
@@ -319,6 +325,20 @@ N 1300 720 4330 720 {lab=VS}
 N 1300 360 1300 720 {lab=VS}
 N 4330 420 4330 720 {lab=VS}
 N 3170 360 3170 810 {lab=VR}
+N 480 50 480 0 {lab=VDD}
+N 480 80 490 80 {lab=VDD}
+N 490 80 490 50 {lab=VDD}
+N 490 50 480 50 {lab=VDD}
+N 480 250 480 900 {lab=VSS}
+N 480 220 490 220 {lab=VSS}
+N 490 220 490 250 {lab=VSS}
+N 490 250 480 250 {lab=VSS}
+N 440 80 420 80 {lab=kickb}
+N 420 80 420 220 {lab=kickb}
+N 420 220 440 220 {lab=kickb}
+N 280 150 420 150 {lab=kickb}
+N 480 110 480 190 {lab=kickd}
+N 480 150 540 150 {lab=kickd}
 C {ipin.sym} 60 -120 0 0 {name=p1 lab=SLP}
 C {ipin.sym} 60 150 0 0 {name=p2 lab=KICK}
 C {iopin.sym} 3210 360 0 0 {name=p4 lab=VR}
@@ -367,10 +387,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3450 220 0 0 {name=MKD l=0.13u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 4010 360 0 0 {name=MFDD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4810 360 0 0 {name=MKMD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4510 220 0 0 {name=MK1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4510 360 0 0 {name=MK2 l=0.13u w=9u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4510 360 0 0 {name=MK2 l=0.13u w=12u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4210 360 0 0 {name=MK3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4210 460 0 0 {name=MK3S l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3110 390 0 0 {name=CKB model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3110 390 0 0 {name=CKB model=cap_cmim w=2.07e-6 l=2.07e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2930 440 0 0 {name=MVR l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1150 60 0 0 {name=l1 lab=nb1}
 C {lab_wire.sym} 1250 60 0 0 {name=l2 lab=nb2}
@@ -392,11 +412,11 @@ C {lab_wire.sym} 1950 250 0 0 {name=l17 lab=VS}
 C {lab_wire.sym} 3770 410 0 0 {name=l23 lab=fds}
 C {lab_pin.sym} 3710 360 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 3830 220 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 3850 460 0 1 {name=l26 lab=KICK}
+C {lab_pin.sym} 3850 460 0 1 {name=l26 lab=kickd}
 C {lab_wire.sym} 3690 150 0 0 {name=l27 lab=K}
 C {lab_wire.sym} 3870 290 0 0 {name=l28 lab=fd}
 C {lab_wire.sym} 4230 410 0 0 {name=l29 lab=k3s}
-C {lab_pin.sym} 4150 460 0 0 {name=l30 lab=KICK}
+C {lab_pin.sym} 4150 460 0 0 {name=l30 lab=kickd}
 C {lab_pin.sym} 4590 220 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 4590 360 0 1 {name=l32 lab=VDD}
 C {lab_wire.sym} 4650 290 0 0 {name=l33 lab=kmid}
@@ -419,3 +439,6 @@ C {lab_wire.sym} 340 750 0 0 {name=l51 lab=kickb}
 C {lab_wire.sym} 1360 720 0 0 {name=l53 lab=VS}
 C {lab_wire.sym} 1580 810 0 0 {name=l54 lab=VR}
 C {lab_pin.sym} 3630 220 0 0 {name=l90 lab=VR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 80 0 0 {name=MPKD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 220 0 0 {name=MNKD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 150 0 1 {name=l60 lab=kickd}

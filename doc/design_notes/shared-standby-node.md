@@ -14,7 +14,7 @@ All sixteen rows share one node, VS. In standby each row ties VL1 and VL2 to VS 
 
 The clamp then carries most of the bias, and the cells only shift the level. The level moves from 0.33 V to 0.39 V over the corners in the prototype, against 0.17 V to 0.59 V before. The DC level of VR lies within 4 mV of VS at every corner, and the leakage bench prints both (VS 332.2 mV, VR 334.7 mV at ff_hot, schematic, leakage run).
 
-The kick drives the rows from their active levels to VR in the entry cycle. MKS charges K, the follower MKF (gate on VR) holds K one threshold above VR, and MK1 and MK2 pull VS down towards VR while the mirror MFD and MK3 sinks the rows that sit above it. The kick lasts about 14 ns (delaylines kick chain, 5.2 um long stages).
+The kick drives the rows from their active levels to VR in the entry cycle. MKS charges K, the follower MKF (gate on VR) holds K one threshold above VR, and MK1 and MK2 pull VS down towards VR while the mirror MFD and MK3 sinks the rows that sit above it. The kick lasts about 13 ns at tt (delaylines kick chain, 4.3 um long stages).
 
 ## Why a PMOS clamp
 
@@ -59,4 +59,4 @@ Fix: the reset short (MRS1 to MRS3, with its inverter MPR and MNR and the RST_N 
 | with the reset short (CI run of commit ce1dcbc) | 13.0% | stops | 63.5% | 4.8% | 77.6% |
 | without it | 9.6% | stops at 97.5 ns | 11.7% | 4.0% | 9.5% |
 
-VR now starts at 0 V at power-up and charges through its one bias unit alone, so the first entry after the supply ramp waits on that (row standby_entry_after_ramp, pending). The rest of the miss at ff_hot is the kick's own offset and its length; a kick that does not load its own target and ends well before the 20 ns mark is not built.
+VR now starts at 0 V at power-up and charges through its one bias unit alone, so the first entry after the supply ramp waits on that (row standby_entry_after_ramp, pending). The rest of the miss at ff_hot was the kick's own offset, its release and its length, which the design note on the kick follower takes up.
