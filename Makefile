@@ -10,7 +10,7 @@ LEAVES := bitcell5t colio sense rowsrc srcref predec wldrv delaylines rgnddecap 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists ctrl stimulus decks macro test clean r4 layout
+.PHONY: all netlists ctrl stimulus decks macro test clean r4 layout crossings gmin
 
 all: netlists ctrl layout
 
@@ -80,3 +80,11 @@ r4: | $(PYTHON)
 
 clean:
 	rm -rf build/xschem build/ctrl build/signoff
+
+# By hand, never in CI: each block's shortest bench at the crossing corners, two runs at a time
+crossings: all | $(PYTHON)
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m enkfive.crossings run crossings
+
+# By hand, never in CI: standby level and entry at gmin 1e-12 and 1e-15, tt and the cold corners
+gmin: all | $(PYTHON)
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m enkfive.crossings run gmin
