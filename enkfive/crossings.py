@@ -22,7 +22,7 @@ SLICE = "sweeps/crossings_colslice.toml"
 CROSSINGS = ("ss_hot", "ff_cold", "ff_hot_lv", "ff_hot_wcs", "ss_cold_bcs")
 
 # longest first, so that two workers end together
-BENCHES = (("cycles5", MACRO), ("entry", MACRO), ("write_margin", MACRO), ("leakage", MACRO),
+BENCHES = (("cycles5", MACRO), ("cycles5_powered", MACRO), ("entry", MACRO), ("write_margin", MACRO), ("leakage", MACRO),
            ("junction", MACRO), ("read_snm", MACRO), ("slice_read", SLICE), ("hold_snm", MACRO))
 
 GMIN_CONFIGS = (("default", "sweeps/gmin_default.toml"), ("gmin15", "sweeps/gmin15.toml"))
@@ -35,7 +35,8 @@ GMIN_BOUND = ("hold_snm.level_mv", "entry.clamp_mv", "entry.vr_offset_mv", "entr
               "entry.entry_dev_mv", "entry.entry_dev_pct")
 
 # figures with no row: the bit each should read, judged as enkfive.post.bit_errors does
-EXPECTED_BITS = {"cycles5.q0_end": 0, "cycles5.q15_end": 1}
+EXPECTED_BITS = {"cycles5.q0_end": 0, "cycles5.q15_end": 1, "cycles5_powered.q0_end": 0,
+                 "cycles5_powered.q15_end": 1}
 
 LIMIT_S = 30 * 60
 MAX_JOBS = 2
@@ -315,9 +316,9 @@ def run_all(jobs, workers=MAX_JOBS, limit=LIMIT_S):
         list(pool.map(lambda job: run_job(job, limit, head=head), jobs))
 
 
-def crossing_jobs(folder, benches=None):
+def crossing_jobs(folder, benches=None, corners=CROSSINGS):
     return [Job(config, bench, corner, Path(folder) / bench / corner)
-            for bench, config in BENCHES if not benches or bench in benches for corner in CROSSINGS]
+            for bench, config in BENCHES if not benches or bench in benches for corner in corners]
 
 
 def gmin_jobs(folder, benches=None):
@@ -363,7 +364,7 @@ def crossing_tables(runs, config_rows, vdds):
     out = []
     for bench in dict.fromkeys(run.bench for run in runs):
         mine = {run.corner: run for run in runs if run.bench == bench}
-        corners = [corner for corner in CROSSINGS if corner in mine]
+        corners = list(mine)
         figure_rows = config_rows[mine[corners[0]].config]
         names = list(dict.fromkeys(name for run in mine.values() for name in run.figures))
         out += [f"### {bench}", "", "| Figure | Row | " + " | ".join(corners) + " |",
@@ -469,10 +470,16 @@ def main(argv=None):
     parser.add_argument("plan", choices=("crossings", "gmin"))
     parser.add_argument("--out", type=Path)
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--corner", action="append", help="these corners in place of the crossings")
     parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS)
     args = parser.parse_args(argv)
     folder = args.out or ROOT / "build" / args.plan
-    jobs = (crossing_jobs if args.plan == "crossings" else gmin_jobs)(folder, args.bench)
+    if args.plan == "crossings":
+        jobs = crossing_jobs(folder, args.bench, tuple(args.corner or CROSSINGS))
+    elif args.corner:
+        parser.error("the gmin record has its own corners")
+    else:
+        jobs = gmin_jobs(folder, args.bench)
     try:
         if args.action == "run":
             run_all(jobs, args.jobs)
@@ -480,7 +487,7 @@ def main(argv=None):
         if args.plan == "crossings":
             loaded = {config: load_config(config) for config in {MACRO, SLICE}}
             config_rows = {config: rows(data) for config, data in loaded.items()}
-            vdds = {corner: corner_vdd(loaded[MACRO], corner) for corner in CROSSINGS}
+            vdds = {job.corner: corner_vdd(loaded[MACRO], job.corner) for job in jobs}
             text = header(runs) + "\n" + crossing_tables(runs, config_rows, vdds)
         else:
             text = header(runs) + "\n" + gmin_tables(runs)

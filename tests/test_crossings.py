@@ -255,7 +255,7 @@ def test_run_all_keeps_to_two_runs():
 
 def test_plans():
     jobs = crossings.crossing_jobs("out")
-    assert len(jobs) == 8 * 5 and len(set(job.folder for job in jobs)) == 40
+    assert len(jobs) == 9 * 5 and len(set(job.folder for job in jobs)) == 45
     assert {job.corner for job in jobs} == set(crossings.CROSSINGS)
     assert [job.config for job in jobs if job.bench == "slice_read"] == [crossings.SLICE] * 5
     jobs = crossings.gmin_jobs("out", ["entry"])
@@ -283,3 +283,26 @@ def test_gmin_configurations_differ_only_in_gmin():
     assert low["spice"].pop("options") == project["spice"].pop("options") + " gmin=1e-15"
     default["spice"].pop("options")
     assert low == project == default
+
+
+def test_plan_at_other_corners():
+    jobs = crossings.crossing_jobs("out", ["entry"], ("fs_hot", "ff_hot"))
+    assert [job.corner for job in jobs] == ["fs_hot", "ff_hot"]
+    assert jobs[0].folder.as_posix() == "out/entry/fs_hot"
+
+
+def test_powered_cycles5_is_the_project_deck_with_the_supplies():
+    project = (crossings.ROOT / "benches" / "cycles5.sp").read_text().splitlines()
+    copy = (crossings.ROOT / "sweeps" / "cycles5_powered.sp").read_text().splitlines()
+    assert not any("supplies.spice" in line for line in project)
+    body = []
+    for line in project[1:]:
+        if line == ".include macro.spice":
+            body.append(".include ../benches/supplies.spice")
+        if line.startswith(".include ") and not line.startswith(".include ../"):
+            line = line.replace(".include ", ".include ../benches/")
+        body.append(line)
+    assert copy[1:] == body
+    config = crossings.load_config(crossings.MACRO)
+    assert {"name": "cycles5_powered", "deck": "sweeps/cycles5_powered.sp", "cell": "sram_ctrl",
+            "minutes": 30} in config["bench"]
