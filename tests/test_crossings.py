@@ -216,7 +216,7 @@ def test_change_pct():
 
 
 def test_gmin_tables():
-    default, low = "sweeps/gmin_default.toml", "sweeps/gmin15.toml"
+    default, low = "sweeps/gmin_default.toml", crossings.GMIN_LOW
     runs = [ran("hold_snm", "tt", default, level_mv=337.172, snm_mv=375.5),
             ran("hold_snm", "tt", low, level_mv=337.172, snm_mv=375.6),
             ran("entry", "ss_cold", default, clamp_mv=300.0, entry_dev_pct=4.0),
@@ -255,7 +255,7 @@ def test_run_all_keeps_to_two_runs():
 
 def test_plans():
     jobs = crossings.crossing_jobs("out")
-    assert len(jobs) == 9 * 5 and len(set(job.folder for job in jobs)) == 45
+    assert len(jobs) == 8 * 5 and len(set(job.folder for job in jobs)) == 40
     assert {job.corner for job in jobs} == set(crossings.CROSSINGS)
     assert [job.config for job in jobs if job.bench == "slice_read"] == [crossings.SLICE] * 5
     jobs = crossings.gmin_jobs("out", ["entry"])
@@ -275,34 +275,31 @@ def test_crossing_corners_are_new_and_complete():
     assert set(crossings.CROSSINGS) <= set(slice_names)
 
 
-def test_gmin_configurations_differ_only_in_gmin():
-    project = crossings.load_config("signoff/enkfivetsram.toml")
-    default = crossings.load_config("sweeps/gmin_default.toml")
-    low = crossings.load_config("sweeps/gmin15.toml")
+def test_gmin_configuration_differs_only_in_gmin(tmp_path):
+    for name in ("signoff/enkfivetsram.toml", "signoff/enkfivetsram.limits.toml", "sweeps/gmin_default.toml"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text((crossings.ROOT / name).read_text())
+    crossings.gmin_config(root=tmp_path)
+    project = crossings.load_config("signoff/enkfivetsram.toml", root=tmp_path)
+    default = crossings.load_config("sweeps/gmin_default.toml", root=tmp_path)
+    low = crossings.load_config(crossings.GMIN_LOW, root=tmp_path)
     assert default.pop("patience") == 3 and low.pop("patience") == 3
     assert low["spice"].pop("options") == project["spice"].pop("options") + " gmin=1e-15"
     default["spice"].pop("options")
     assert low == project == default
 
 
+def test_gmin_configuration_needs_one_options_line(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/enkfivetsram.toml").write_text('[spice]\n')
+    with pytest.raises(MeasureError):
+        crossings.gmin_config(root=tmp_path)
+    (tmp_path / "signoff/enkfivetsram.toml").write_text('[spice]\noptions = "a"\noptions = "b"\n')
+    with pytest.raises(MeasureError):
+        crossings.gmin_config(root=tmp_path)
+
+
 def test_plan_at_other_corners():
     jobs = crossings.crossing_jobs("out", ["entry"], ("fs_hot", "ff_hot"))
     assert [job.corner for job in jobs] == ["fs_hot", "ff_hot"]
     assert jobs[0].folder.as_posix() == "out/entry/fs_hot"
-
-
-def test_powered_cycles5_is_the_project_deck_with_the_supplies():
-    project = (crossings.ROOT / "benches" / "cycles5.sp").read_text().splitlines()
-    copy = (crossings.ROOT / "sweeps" / "cycles5_powered.sp").read_text().splitlines()
-    assert not any("supplies.spice" in line for line in project)
-    body = []
-    for line in project[1:]:
-        if line == ".include macro.spice":
-            body.append(".include ../benches/supplies.spice")
-        if line.startswith(".include ") and not line.startswith(".include ../"):
-            line = line.replace(".include ", ".include ../benches/")
-        body.append(line)
-    assert copy[1:] == body
-    config = crossings.load_config(crossings.MACRO)
-    assert {"name": "cycles5_powered", "deck": "sweeps/cycles5_powered.sp", "cell": "sram_ctrl",
-            "minutes": 30} in config["bench"]

@@ -46,3 +46,28 @@ The macro benches cost 1,400 to 1,900 CPU-seconds per corner for rw and retentio
 
 The entry bench (one standby entry of the shared reference and 16 rows with their cells, two operating points and a 26 ns transient) took 92 s at tt without mismatch on an otherwise idle machine. In its 40-sample run at tt each sample took 90 s to 141 s of ngspice analysis time (116 s on average, about 77 minutes for the row), while the machine also ran eight simulations of another run. Both operating points go through gmin stepping and take about two thirds of it, because neither the delay lines nor the source reference converge from a plain start (each alone needs it too). Node sets for every node brought one operating point from about 1000 iterations to 130 in a scratch run, but they must follow each block's inner nets and each mode, so the bench does without them.
 
+
+## Floor of the macro benches
+
+The macro benches cannot fit their allotment with the macro as it is simulated now, because the cycles that the rows need already cost more than the whole budget. The cycles each bench must simulate:
+
+| Bench | Cycles at 50 MHz | Why |
+|---|---|---|
+| rw | 37 | a distinct word at every address, read back in another order, and the plan's single-bit writes |
+| retention | 2 x 18 | checkerboard and inverse, each with its entry and exit and every row read back |
+| access | 2 x 5 | read 0 and read 1 on the nearest and farthest rows over a background of the complement |
+| standby | 11 | two entries, each after a read of the complement, a masked write and two exit reads |
+| powerup | 5 | after the supply ramp |
+| Total | 99 | |
+
+A cycle of the whole macro costs 26 to 39 CPU-seconds at tt (signoff sim runs of rw, retention and standby at tt, 2026-12-24, on a machine running eight simulations at once), about 330 time points at 3.5 to 4.7 Newton iterations each, with device evaluation taking over 85% of each iteration. So the 99 cycles alone take about 14,850 CPU-seconds over the five corners, more than the 12,000 for all of CI, before the operating points, the held standby, the ramp and the sampled benches.
+
+Three attempts at the macro benches were recorded:
+
+| Attempt | Result |
+|---|---|
+| 200 ps step bound (design note on the time step at RGND) | 3 Newton iterations a point instead of 20 before a stop, but no fewer points; rw at tt from about 1,100 to 1,436 CPU-seconds |
+| trtol 20 on the first 200 ns of rw at tt (scratch copy) | 1,413 accepted points against 1,981 and 21% less CPU time; with abstol 1e-10 as well it stopped with NaN at 92 ns, so neither was taken |
+| abstol 1e-10 alone (same copy) | no change in points or iterations |
+
+ngspice evaluates every OSDI device at every iteration (the kit's PSP models have no bypass), so the remaining cuts are a cheaper macro netlist or fewer rows on transistors. Neither is open to us: the specification wants the whole macro with its controller on transistors at every corner. The item stays pending with these figures.

@@ -63,7 +63,7 @@ With the capacitor swapped, each corner comes within 0.11 points of the other, s
 
 ### The kick outlasts the entry bench at 85 C and 1.08 V
 
-At ss_hot and ff_hot_lv the entry bench stops in its script with "0 kick pulses, expected 1", and at fs_hot, a specification corner, it stops the same way. KICK rises 3 to 4 ns into the run and is still high when the 26 ns transient ends, so the kick lasts more than 21.8 ns at ss_hot, 23.0 ns at ff_hot_lv and 22.4 ns at fs_hot, against 12.2 ns at ff_cold, 18.8 ns at tt and 19.0 ns at ff_hot. The kick's length is set by the kick chain's long devices (L = 3.75 um), and it grows with temperature and with a falling supply, so at these corners the 20 ns mark of the entry figure falls inside the kick. Measured by the bench's own functions from the files of these runs, not printed by the bench, the rows stand 12.68% from the DC level at ss_hot, 6.68% at ff_hot_lv and 7.67% at fs_hot at that mark, with the kick still on. At ss_cold_bcs the kick ends 20.5 ns after SLP rises, so its 3.48% is taken just inside the kick as well. CI does not meet this, because it runs entry at tt only. The standby bench on the whole macro, which is longer, saw both kicks end at fs_hot (9.5%, design note on the shared standby node).
+At ss_hot and ff_hot_lv the entry bench stops in its script with "0 kick pulses, expected 1", and at fs_hot, a specification corner, it stops the same way. KICK rises 3 to 4 ns into the run and is still high when the 26 ns transient ends, so the kick lasts more than 21.8 ns at ss_hot, 23.0 ns at ff_hot_lv and 22.4 ns at fs_hot, against 12.2 ns at ff_cold, 18.8 ns at tt and 19.0 ns at ff_hot. The kick's length is set by the kick chain's long devices (then L = 5.2 um), and it grows with temperature and with a falling supply, so at these corners the 20 ns mark of the entry figure falls inside the kick. Measured by the bench's own functions from the files of these runs, not printed by the bench, the rows stand 12.68% from the DC level at ss_hot, 6.68% at ff_hot_lv and 7.67% at fs_hot at that mark, with the kick still on. At ss_cold_bcs the kick ends 20.5 ns after SLP rises, so its 3.48% is taken just inside the kick as well. CI does not meet this, because it runs entry at tt only. The standby bench on the whole macro, which is longer, saw both kicks end at fs_hot (9.5%, design note on the shared standby node).
 
 ### The five-cycle bench has no supplies
 
@@ -189,6 +189,19 @@ ff_hot_lv failed: the post of bench entry exited with 1: post entry: 0 kick puls
 | lobe_a_mv | no row | 336.8 | 410.1 | 308.4 | 370.7 | 303.1 |
 | lobe_b_mv | no row | 336.8 | 410.1 | 308.4 | 370.7 | 303.1 |
 | ngspice analysis (s) | | 2.428 | 2.121 | 2.189 | 2.842 | 2.833 |
+
+## After the kick change
+
+The kick now lands VS on VR, stops its sink after its source and lasts about 13 ns at tt (design note on the kick follower, commit 6e1455c), and the five-cycle bench now has its supplies. `python -m enkfive.crossings run crossings --bench entry --bench cycles5 --out build/crossings2` on commit 7efca2b (with the crossing runner's changes of this note's commit) reran those two benches at the five crossings, nominal:
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_lv | ff_hot_wcs | ss_cold_bcs |
+|---|---|---|---|---|---|---|
+| entry.entry_dev_pct | standby_entry_mc and entry_typical, at most 10% | 0.637% | stops | 3.08% | 4.07% | 0.268% |
+| entry.kick_ns | no row | 20.72 | stops | 16.22 | 13.39 | 13.82 |
+| cycles5 q15_end (V), reading 1 | no row | 1.080 | 1.319 | 1.077 | 1.318 | 1.080 |
+| cycles5 q0_end (V), reading 0 | no row | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+
+The miss at ff_hot_wcs is gone (4.07% against 11.69%), and the kick now ends inside the bench at every crossing that ran. At ff_cold the entry bench stops with a time step too small at 2.0 ns, as the kick starts: the NaN of the design note on the time step at RGND, which the crossings had not met before. It stays in the pending list. The five-cycle bench reads both words right at every crossing, with its operating point replaced by the .ic start of rw.
 
 ## CPU time
 
