@@ -146,10 +146,14 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - serious
      - One shared node VS with a clamp of 32 PMOS diodes carrying a designed bias current,
        and a replica VR loaded as a thirty-second of the array as the kick's target. A
-       reset short from VR to VS set VR to the active level of VS and was taken out.
-     - standby and powerup (rows ``standby_entry`` and ``standby_entry_after_ramp``), the
-       hold_snm bench's gmin check (design note on the standby hold margin). The recorded
-       gmin run of the entry figures is pending.
+       reset short from VR to VS set VR to the active level of VS and was taken out. The
+       kick lands VS on VR and stops its sink after its source (design note on the kick
+       follower).
+     - standby (row ``standby_entry``, met at all five corners, worst 3.11% at sf_cold,
+       signoff sim at each corner, commit 6e1455c) and powerup (row
+       ``standby_entry_after_ramp``, pending: VR still starts from 0 V). ``make gmin`` records
+       the clamp level and the entry figures at gmin 1e-15 (design note on the clamp at
+       cold and gmin).
    * - D4
      - The retention bench holds 1 us, while the cold corners drift for far longer.
      - serious
@@ -181,7 +185,8 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - Each row clamps on its own diodes while the kick aims at one replica.
      - serious
      - One shared node is both the clamp and the kick's target (D3).
-     - standby. The 40-sample entry row is pending (``standby_entry_mc``).
+     - entry, 40 samples at tt (own row ``standby_entry_mc``): 6.73% at mean + 3 sigma,
+       signoff sim, commit 6e1455c.
    * - D9
      - Thin oxide holds 1.52 V for the whole of standby.
      - serious
