@@ -60,3 +60,15 @@ Fix: the reset short (MRS1 to MRS3, with its inverter MPR and MNR and the RST_N 
 | without it | 9.6% | stops at 97.5 ns | 11.7% | 4.0% | 9.5% |
 
 VR now starts at 0 V at power-up and charges through its one bias unit alone, so the first entry after the supply ramp waits on that (row standby_entry_after_ramp, pending). The rest of the miss at ff_hot was the kick's own offset, its release and its length, which the design note on the kick follower takes up.
+
+A strong copy of the replica was weighed for a fast start: many bias units into as many clamp units, with no cells, tied to VR while the macro is active. Its level is that of the clamp alone. The scratch operating points of the entry bench with the eight replica cells taken off VR (nominal, schematic) show what the cells add:
+
+| Corner | VR with its cells (mV) | VR without them (mV) |
+|---|---|---|
+| tt | 337.0 | 330.7 |
+| ss_cold | 391.2 | 390.3 |
+| ff_hot | 334.7 | 272.9 |
+| sf_cold | 335.1 | 333.4 |
+| fs_hot | 334.8 | 266.2 |
+
+At the hot corners the cells lift the level by 62 to 69 mV, about 20%, so such a copy would start the kick at the wrong level. It was not built.
