@@ -61,7 +61,7 @@ Fix: the reset short (MRS1 to MRS3, with its inverter MPR and MNR and the RST_N 
 
 VR now starts at 0 V at power-up and charges through its one bias unit alone, so the first entry after the supply ramp waits on that (row standby_entry_after_ramp, pending). The rest of the miss at ff_hot was the kick's own offset, its release and its length, which the design note on the kick follower takes up.
 
-A strong copy of the replica was weighed for a fast start: many bias units into as many clamp units, with no cells, tied to VR while the macro is active. Its level is that of the clamp alone. The scratch operating points of the entry bench with the eight replica cells taken off VR (nominal, schematic) show what the cells add:
+A strong copy of the replica was weighed for a fast start: many bias units into as many clamp units, with no cells, tied to VR while the macro is active. Its level is that of the clamp alone. The scratch operating points of the entry bench with the eight replica cells taken off VR (nominal, schematic, commit aa788d1, before the kick change, which leaves the DC levels alone) show what the cells add:
 
 | Corner | VR with its cells (mV) | VR without them (mV) |
 |---|---|---|
