@@ -51,7 +51,7 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
        standby bench itself. The kick follows a replica standby row (srcref follower), not
        the diode.
      - standby prints ``clamp_mv``, ``entry_dev_mv`` and ``entry_dev_pct``. The planted
-       fault that shortens the kick is not built yet (pending).
+       fault ``kick_chain_short`` shortens the kick and fails ``entry_typical``.
    * - R6
      - A static write-1 margin cannot fail.
      - serious
@@ -149,9 +149,11 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
        reset short from VR to VS set VR to the active level of VS and was taken out. The
        kick lands VS on VR and stops its sink after its source (design note on the kick
        follower).
-     - standby (row ``standby_entry``, met at all five corners, worst 3.11% at sf_cold,
-       signoff sim at each corner, commit 6e1455c) and powerup (row
-       ``standby_entry_after_ramp``, pending: VR still starts from 0 V). ``make gmin`` records
+     - standby (row ``standby_entry``, met at all five corners, worst 5.46% at ss_cold,
+       signoff sim at each corner on the commit that adds the bias stack caps) and powerup (row
+       ``standby_entry_after_ramp``, pending: VR rides up with the supply in the ramp and
+       stands 485 to 530 mV at the first entry; design note on the shared standby node).
+       ``make gmin`` records
        the clamp level and the entry figures at gmin 1e-15 (design note on the clamp at
        cold and gmin).
    * - D4
@@ -163,13 +165,14 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - A legal sequence stops the simulator with a time step too small at RGND.
      - serious
      - The stops were NaN left by a Newton failure, which no shorter step clears. Every
-       macro bench bounds its step to 200 ps where the circuit moves, and the uic decks
-       start the bias stack near its level. standby at ss_cold and powerup at four corners
-       still stop (design note on the time step at RGND).
+       macro bench bounds its step to 200 ps where the circuit moves. The last stops came
+       from srcref's bias stack, whose nanoampere nodes the channels' charge threw volts
+       off the rails; each stack node now holds a 74 fF MIM to VDD, and standby, powerup
+       and entry run through at every corner (design note on the time step at RGND).
      - rw writes a distinct word at every address and reads them back in a scrambled order
        at every corner (rows ``function`` and ``function_typical``, 0 errors at all five
-       in the CI run of commit ce1dcbc); the remaining stops are pending under the rows
-       they leave unmeasured.
+       in the CI run of commit ce1dcbc); powerup (row ``startup``, 0 faults at all five,
+       signoff sim at each corner on the commit that adds the stack caps).
    * - D6
      - The benches take about 24,300 CPU-seconds.
      - serious

@@ -17,26 +17,45 @@ Each stop came when the step had grown long during a slow, wide transition:
 
 A Newton failure at such a step is normal and a shorter step should follow; here it leaves NaN and nothing follows. Any change that moves the trajectory moves the stop, which is why solver, tolerance and rshunt trials were not conclusive: rshunt 1e12 and 1e16 ran through the retention case, 1e14, 1e15 and 1e18 stopped; trap, reltol 1e-4 and chgtol 1e-12 ran through it, an iteration limit of 100 per point and trtol 50 did not. The bias stack's inner nodes thrown off the rails at uic starts (below) were a second path to the same NaN.
 
+## The last stops: srcref's bias stack
+
+The step bound took away the long steps, but standby at ss_cold and powerup at four corners still stopped (table below). The stack of twelve 0.15/100 um PMOS (gates on VS) was the cause in both decks.
+
+- The stack's nodes left the rails in accepted points, long before the stop. A scratch copy of powerup at tt (run folder of signoff sim at commit aa788d1, every node written) stopped at 254.614 ns, as signoff sim did. nb1 fell to -5.8 V in the supply ramp (from 69 ns on) and stayed negative, and reached -17.5 V at 253.0 ns, when the first entry pulled VS from 0.44 V to -0.02 V; nb11 went to -3.3 V. In the last steps nb1 moved 2 V per 90 ps step. The standby copy at ss_cold had nb1 at -12.5 V at 96.0 ns, after VS fell from 0.39 V to -0.04 V at the entry, and stopped at 97.52 ns as signoff sim did.
+- The stack does it on its own. The stack and the splitter alone, driven by the recorded VDD, VS and VR, put nb1 at -17.2 V; started from 0 V with VDD at 1.2 V (a uic start) they put it at -229 V. Each node carries a few nanoamperes and has almost no capacitance of its own, while the quasi-static PSP charge of each 100 um channel (260 fF) moves with VS and VDD, so the model throws the node volts past the rails. The kit's NQS variant of the device (rfmode=1) still took nb1 to -7 V, one 0.15/1200 um device took its drain nb to -15 V, and the same 1200 um cut into 120 devices of 10 um or 300 of 4 um still took a node to -1.4 V and -0.38 V.
+- PSP then makes the NaN. A wrapper around the OSDI eval function (LD_PRELOAD, scratch) reported each device whose evaluation raised the invalid-operation flag while all of its node voltages were finite. At tt the first such device was a 0.15/100 um stack device at 254.614 ns, evaluated at drain -1.2e13 V, source 9.6e10 V and gate (VS) 28.9 kV: the first Newton try after the last point had put nb at -53 V, the retries at shorter steps put stack nodes at -61 to -104 V and then at 1e10 to 1e13 V. At ss_cold it was again a stack device, at 97.52 ns, with VS at 7.3 kV and the nodes near 1e8 V. Trapping the invalid operation (feenableexcept) stopped first inside psp103.osdi, before any operation of ngspice's own. From there NaN fills the solution as described above.
+
 ## Fix
 
 - Every macro bench bounds its step to 200 ps: rw, access, standby and powerup in the tran line; retention with a timing grid (benches/stim/retention_grid.spice, corners every 0.5 ns, driving only its own resistor) from reset to 60 ns after the entry and from the exit on, so that the clock-stopped hold still takes steps of up to 10 ns.
 - With the bound, the four scratch copies above ran through their stop times (retention to 45 ns, standby to 130 ns, powerup to 100 ns, access at ss_cold to 70 ns). Iterations per time point fell from about 20 to 3, so the bound costs no CPU time: the retention case took 1019 iterations to 45 ns against 3448 to its stop at 32 ns.
 - benches/bias_ic.spice starts the bias stack of srcref near its level in the uic decks (rw, access).
 - powerup no longer overrides the method with trap, and its pin drivers ramp with VDD, so no pin sits above the macro's supply in the ramp.
+- srcref: each of the bias stack's eleven inner nodes nb1 to nb11 and the splitter node nb hold a 7 by 7 um MIM (74 fF) to VDD (CNB1 to CNB12). 74 fF is more than the drain share (4/15) of one device's 260 fF channel, so the channel's charge can no longer throw a node volts past the rails. The caps carry no DC current, so the DC levels stay: the leakage bench at ff_hot gives the same VS and VR and 386.1 pA per bit (signoff sim on the commit that adds the caps, with MPKD at 1/0.5 um; design note on the shared standby node).
+- benches/bias_ic.spice still starts the stack near its level in the uic decks: with the caps the nodes stay on the rails from 0 V, but would take microseconds to charge.
 
-## What remains
+## With the caps
 
-In the CI run of commit ce1dcbc (schematic with the extracted slice), rw, retention and access ran through at all five corners, and standby at four. Two decks still stop with NaN:
+Before the caps, in the CI run of commit ce1dcbc and in single runs after it, standby stopped at ss_cold (53.7 ns, later 97.5 ns) and powerup at tt, ff_hot, sf_cold and fs_hot (232 to 339 ns). With the caps, single signoff sim runs on the commit that adds them (schematic with the extracted slice) ran through at every corner:
 
-| deck | corners | stop |
-|---|---|---|
-| standby | ss_cold | 53.7 ns, before the first entry |
-| powerup | tt, ff_hot, sf_cold, fs_hot | 232 ns to 256 ns, after the ramp, around the write and the entry |
+| deck | corner | stop | rows |
+|---|---|---|---|
+| powerup | tt, ss_cold, ff_hot, sf_cold, fs_hot | none | startup 0 faults at all five |
+| standby | tt, ss_cold, ff_hot, sf_cold, fs_hot | none | standby_entry 0.63%, 5.46%, 0.91%, 1.87%, 0.15%; exit worst 7.85 ns at ss_cold |
+| entry, nominal | ss_cold | none (stopped at 6.1 ns before) | 6.04% |
+| entry, nominal, crossing ff_cold | ff_cold | none (stopped at 2.0 ns before) | 1.16% |
+| entry, nominal | tt | none | entry_typical 0.71% |
 
-After the reset short of srcref was taken out (design note on the shared standby node), single signoff sim runs of the two decks at each corner stopped as follows: standby at ss_cold at 97.5 ns, powerup at tt, ss_cold, ff_hot and sf_cold between 232 and 339 ns; powerup ran through at fs_hot and standby at the other four corners.
-
-For the powerup stop at tt, scratch copies with a 100 ps bound, with reltol 1e-4 and with trap all stopped too (254.7, 254.7 and 233.3 ns). In the trap copy the inner node nb1 of srcref's bias stack stood at -2.9 V at the stop, so that stack is still the first suspect. No kit model parameter or simulator setting that does not change the circuit was found to clear the NaN once it appears. The rows that these stops leave unmeasured stand in signoff/pending.
+The entry after the ramp still misses (design note on the shared standby node); that is a level, not a stop.
 
 ## Earlier trials
 
 A 432-device bias stack of 0.15 by 10 um devices removed two scratch stops but not the CI stops, and made a write_margin sample take 208 CPU-seconds instead of 21; it was taken out again. A series resistor in the RGND decoupling and 1 ohm per block to RGND left the stop in place.
+
+Other bias arrangements weighed for the stop above (scratch, DC currents into VS at tt, ss_cold, ff_hot, sf_cold, fs_hot; the stack gives 2.68, 1.00, 6.36, 2.03 and 1.21 nA, of which 1.35, 0.28, 4.73, 0.75 and 0.55 nA is its own gate current, its gates being on VS):
+
+- Gate current alone, from PMOS capacitors on VS and one on VR in the ratio 32 to 1 (no inner node at all): sized for tt, 0.43 nA at ss_cold and 12.8 to 22 nA at ff_hot by geometry, so the level falls at the cold corners and the ff_hot leakage passes 400 pA per bit.
+- One 0.15/1200 um device with a 25x25 um MIM on nb: ran powerup at tt through (entry after the ramp 39.7%) with the levels within 2 mV, but a 1.2 mm channel cannot be drawn as one gate, and its drawn form is the series stack again.
+- A thick-oxide 0.3/1000 um PMOS with its gate at VSS (static gate, no gate current): nb still went to -5.5 V in the ramp.
+- The one device with its nb cap to VSS instead: nb sat at -0.17 V for the whole powerup deck at tt, so the bias was off.
+

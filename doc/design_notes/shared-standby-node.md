@@ -37,7 +37,7 @@ The controller (654 nA at ff_hot) and the delay lines (98 nA) are not gated. The
 
 ## Start-up
 
-VR starts from 0 V at power-up and charges through its one bias unit, so at the cold corners it needs far longer than the 140 ns between the supply ramp and the first entry of the powerup bench. A reset short from VR to VS was tried to start VR fast; it set VR to the active level of VS, far under the standby level at the hot corners, and was taken out (below).
+VR settles through its one bias unit and one clamp unit, so it needs far longer than the 150 ns between the end of the supply ramp and the first entry of the powerup bench. It was first thought to start from 0 V; the runs of the section after the supply ramp show that it rides up with the supply instead. A reset short from VR to VS was tried to start VR fast; it set VR to the active level of VS, far under the standby level at the hot corners, and was taken out (below).
 
 ## Entry and the reset short
 
@@ -59,7 +59,7 @@ Fix: the reset short (MRS1 to MRS3, with its inverter MPR and MNR and the RST_N 
 | with the reset short (CI run of commit ce1dcbc) | 13.0% | stops | 63.5% | 4.8% | 77.6% |
 | without it | 9.6% | stops at 97.5 ns | 11.7% | 4.0% | 9.5% |
 
-VR now starts at 0 V at power-up and charges through its one bias unit alone, so the first entry after the supply ramp waits on that (row standby_entry_after_ramp, pending). The rest of the miss at ff_hot was the kick's own offset, its release and its length, which the design note on the kick follower takes up.
+VR now settles after power-up through its one bias unit alone, so the first entry after the supply ramp waits on that (row standby_entry_after_ramp, pending). The rest of the miss at ff_hot was the kick's own offset, its release and its length, which the design note on the kick follower takes up.
 
 A strong copy of the replica was weighed for a fast start: many bias units into as many clamp units, with no cells, tied to VR while the macro is active. Its level is that of the clamp alone. The scratch operating points of the entry bench with the eight replica cells taken off VR (nominal, schematic, commit aa788d1, before the kick change, which leaves the DC levels alone) show what the cells add:
 
@@ -72,3 +72,24 @@ A strong copy of the replica was weighed for a fast start: many bias units into 
 | fs_hot | 334.8 | 266.2 |
 
 At the hot corners the cells lift the level by 62 to 69 mV, about 20%, so such a copy would start the kick at the wrong level. It was not built.
+
+## After the supply ramp
+
+With the caps on the bias stack (design note on the time step at RGND) the powerup deck runs through at every corner, which shows what the start-up paragraph above guessed wrong: VR does not start low, it rides up with the supply. The splitter's gates on VR, MGR's gate and CKB couple it to VDD and to nodes that follow VDD, so at tt VR stood at 0.49 VDD through the ramp, 592 mV at its end (100 ns), and fell only to 523 mV by the entry at 250 ns, through its one clamp unit. The entry then lands the rows on VR, far above the clamp level.
+
+| powerup, signoff sim on the commit that adds the stack caps, schematic with the extracted slice | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| clamp level (mV) | 336.3 | 392.6 | 332.2 | 335.0 | 330.8 |
+| VR at the entry (mV) | 523.6 | 530.3 | 496.1 | 490.4 | 484.6 |
+| standby_entry_after_ramp | 45.9% | 10.6% | 39.4% | 35.2% | 31.6% |
+| startup, faults | 0 | 0 | 0 | 0 | 0 |
+
+A MIM from VR to VSS was tried to divide the coupling down to the level (scratch copies of these runs with the cap added to srcref):
+
+| Cap VR to VSS | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none | 45.9% (VR 524 mV) | 10.6% (530 mV) | 39.4% (496 mV) |
+| 10 x 10 um, 150 fF | 19.0% (270 mV) | 40.1% (217 mV) | 5.1% (327 mV) |
+| 14 x 14 um, 294 fF | 42.8% (177 mV) | 57.5% (136 mV) | 31.0% (228 mV) |
+
+A divider sets VR in proportion to the supply and to each corner's capacitances, while the clamp level is nearly flat, so the size that lands ff_hot leaves ss_cold 45% low, and the sizes between them miss both (interpolated: about 65 fF for ss_cold, 110 fF for tt, 145 fF for ff_hot). It was not kept. What would meet the row is a reference that reaches its own DC level within the 150 ns after the ramp, and VR's level is set by nanoamperes.
