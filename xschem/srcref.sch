@@ -9,10 +9,6 @@ T {control inverters} 140 -160 0 0 0.25 0.25 {}
 T {MPK: 1/0.13, MNK: 0.2/0.13,
 kick inverter} 310 10 0 0 0.2 0.2 {}
 T {MLP0 to MLP11: twelve 0.15/100 PMOS in series, bias current of a few nA} 1060 -110 0 0 0.2 0.2 {}
-T {CNB1 to CNB12: 7x7 um MIM (74 fF) from each stack node nb1 to nb11 and nb to VDD.
-A node carries only nA, so without them the channels' charge threw nodes volts
-off the rails and Newton to NaN. 74 fF is above the 70 fF drain share (4/15)
-of one device's 260 fF channel (design note on the time step at RGND)} 1060 -80 0 0 0.2 0.2 {}
 T {MLP0} 1078 108 0 0 0.15 0.15 {}
 T {MLP1} 1178 108 0 0 0.15 0.15 {}
 T {MLP2} 1278 108 0 0 0.15 0.15 {}
@@ -155,7 +151,6 @@ N 2200 100 2200 140 {lab=VS}
 N 2130 60 2170 60 {lab=nb11}
 N 1100 140 2200 140 {lab=VS}
 N 2230 60 2230 220 {lab=nb}
-N 2230 60 2260 60 {lab=nb}
 N 2230 220 2470 220 {lab=nb}
 N 2230 250 2230 220 {lab=nb}
 N 2470 250 2470 220 {lab=nb}
@@ -380,18 +375,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1900 80 3 0 {name=MLP8 l=100u w=0.15u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 80 3 0 {name=MLP9 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 80 3 0 {name=MLP10 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 80 3 0 {name=MLP11 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1150 30 2 0 {name=CNB1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1250 30 2 0 {name=CNB2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1350 30 2 0 {name=CNB3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1450 30 2 0 {name=CNB4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1550 30 2 0 {name=CNB5 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1650 30 2 0 {name=CNB6 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1750 30 2 0 {name=CNB7 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1850 30 2 0 {name=CNB8 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1950 30 2 0 {name=CNB9 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 2050 30 2 0 {name=CNB10 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 2150 30 2 0 {name=CNB11 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 2260 30 2 0 {name=CNB12 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 280 0 1 {name=MSS0,MSS1,MSS2,MSS3,MSS4,MSS5,MSS6,MSS7,MSS8,MSS9,MSS10,MSS11,MSS12,MSS13,MSS14,MSS15,MSS16,MSS17,MSS18,MSS19,MSS20,MSS21,MSS22,MSS23,MSS24,MSS25,MSS26,MSS27,MSS28,MSS29,MSS30,MSS31 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X hide_texts=true}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 280 0 0 {name=MSR l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2750 280 0 0 {name=MGR l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
