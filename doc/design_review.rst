@@ -149,8 +149,8 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
        reset short from VR to VS set VR to the active level of VS and was taken out. The
        kick lands VS on VR and stops its sink after its source (design note on the kick
        follower).
-     - standby (row ``standby_entry``, met at all five corners, worst 5.46% at ss_cold,
-       signoff sim at each corner on the commit that adds the bias stack caps) and powerup (row
+     - standby (row ``standby_entry``, met at all five corners, worst 3.11% at sf_cold,
+       signoff sim at each corner, commit 6e1455c) and powerup (row
        ``standby_entry_after_ramp``, pending: VR rides up with the supply in the ramp and
        stands 485 to 530 mV at the first entry; design note on the shared standby node).
        ``make gmin`` records
@@ -165,14 +165,16 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - A legal sequence stops the simulator with a time step too small at RGND.
      - serious
      - The stops were NaN left by a Newton failure, which no shorter step clears. Every
-       macro bench bounds its step to 200 ps where the circuit moves. The last stops came
-       from srcref's bias stack, whose nanoampere nodes the channels' charge threw volts
-       off the rails; each stack node now holds a 74 fF MIM to VDD, and standby, powerup
-       and entry run through at every corner (design note on the time step at RGND).
+       macro bench bounds its step to 200 ps where the circuit moves, and the uic decks
+       start the bias stack near its level. The remaining stops start at srcref's bias
+       stack, whose nanoampere nodes the channels' charge throws volts off the rails;
+       74 fF MIMs on its nodes ran powerup through at every corner but moved the stop
+       into rw and retention, and were taken out. powerup still stops at four corners
+       (design note on the time step at RGND).
      - rw writes a distinct word at every address and reads them back in a scrambled order
        at every corner (rows ``function`` and ``function_typical``, 0 errors at all five
-       in the CI run of commit ce1dcbc); powerup (row ``startup``, 0 faults at all five,
-       signoff sim at each corner on the commit that adds the stack caps).
+       in the CI run of commit ce1dcbc); the remaining stops are pending under the rows
+       they leave unmeasured (``startup``, ``standby_entry_after_ramp``).
    * - D6
      - The benches take about 24,300 CPU-seconds.
      - serious

@@ -59,4 +59,4 @@ ngspice analysis time (s), gmin 1e-12 and 1e-15: tt 3.491 and 2.910; ss_cold 2.8
 
 `make gmin` was run again on commit a364dee, after the kick change (design note on the kick follower). The clamp level, the hold level and the hold margin are unchanged, and at tt and sf_cold every entry figure moves by under 0.5% (VR's offset by up to 1.5%, 0.003 mV). At ss_cold the entry bench with the default gmin stopped with a time step too small at 6.1 ns, as the kick starts (design note on the time step at RGND), so there is no pair to compare there; with gmin at 1e-15 it ran and gave 3.44%. The ss_cold pair of the first record above, before the kick change, moved by 0.04%.
 
-With the MIM caps on srcref's bias stack (design note on the time step at RGND) the entry bench at ss_cold with the default gmin runs through: 6.04%, VR 1.33 mV under the clamp level of 392.6 mV (signoff sim, entry at ss_cold, nominal, schematic, on the commit that adds the caps). `make gmin` was not rerun after the caps, so the pair at ss_cold is still missing from the record.
+With the MIM caps on srcref's bias stack of commit 7479c7b (design note on the time step at RGND) the entry bench at ss_cold with the default gmin ran through: 6.04%, VR 1.33 mV under the clamp level of 392.6 mV (signoff sim, entry at ss_cold, nominal, schematic, commit 7479c7b). The caps were taken out again (they moved the NaN stop into rw and retention), so the stop at ss_cold stands, and the pair at ss_cold is still missing from the record.

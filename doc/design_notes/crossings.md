@@ -207,6 +207,6 @@ The miss at ff_hot_wcs is gone (4.07% against 11.69%), and the kick now ends ins
 
 The 45 crossing runs took 1997 s of ngspice analysis and 20 minutes of wall time at two runs at a time (12.5 minutes for the first 40, 7.7 minutes for the five of cycles5_powered). The longest took 186 s, far from the 30-minute stop.
 
-## After the bias stack caps
+## With the bias stack caps
 
-With the MIM caps on srcref's bias stack (design note on the time step at RGND) the entry bench runs through at ff_cold: 1.16%, kick 8.64 ns (signoff sim of sweeps/crossings.toml, entry at ff_cold, nominal, schematic, on the commit that adds the caps). The other crossings were not rerun.
+With the MIM caps on srcref's bias stack of commit 7479c7b (design note on the time step at RGND) the entry bench ran through at ff_cold: 1.16%, kick 8.64 ns (signoff sim of sweeps/crossings.toml, entry at ff_cold, nominal, schematic, commit 7479c7b). The other crossings were not rerun. The caps were taken out again, as they moved the NaN stop into rw and retention, so the stop at ff_cold stands.

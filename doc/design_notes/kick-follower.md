@@ -29,4 +29,4 @@ On the macro's standby bench at ff_hot (signoff sim, schematic with the extracte
 
 After the change above the leakage bench at ff_hot gave 414.0 pA per bit against the limit of 400 (signoff sim, commit b4459ca, schematic with the extracted slice); srcref's supply rose from 24.0 to 31.9 nA. In standby kickb is high and kickd low, so MPKD (2/0.13 um) sat off with the whole of VDD across it. Scratch copies of that run: MPKD at 0.15/1 um took 7.47 nA off srcref's supply, MK2 back at 9 um only 0.04 nA.
 
-Fix: MPKD is 1/0.5 um. It only charges the 16 um of sink gates at the start of the kick, and adds 0.28 nA at ff_hot. The leakage bench gives 386.1 pA per bit again, and the nominal entry at tt 0.71% (signoff sim on the commit that adds the bias stack caps of the design note on the time step at RGND).
+Fix: MPKD is 1/0.5 um. It only charges the 16 um of sink gates at the start of the kick, and adds 0.28 nA at ff_hot. The leakage bench gives 386.1 pA per bit again, and the nominal entry at tt 0.71% (signoff sim, commit 7479c7b, which also held the bias stack caps of the design note on the time step at RGND; they carry no DC current and were taken out again).

@@ -19,7 +19,7 @@ A Newton failure at such a step is normal and a shorter step should follow; here
 
 ## The last stops: srcref's bias stack
 
-The step bound took away the long steps, but standby at ss_cold and powerup at four corners still stopped (table below). The stack of twelve 0.15/100 um PMOS (gates on VS) was the cause in both decks.
+The step bound took away the long steps, but standby at ss_cold and powerup at four corners still stopped (section on the caps below). In the scratch runs below, the stack of twelve 0.15/100 um PMOS (gates on VS) was where the NaN started in both decks.
 
 - The stack's nodes left the rails in accepted points, long before the stop. A scratch copy of powerup at tt (run folder of signoff sim at commit aa788d1, every node written) stopped at 254.614 ns, as signoff sim did. nb1 fell to -5.8 V in the supply ramp (from 69 ns on) and stayed negative, and reached -17.5 V at 253.0 ns, when the first entry pulled VS from 0.44 V to -0.02 V; nb11 went to -3.3 V. In the last steps nb1 moved 2 V per 90 ps step. The standby copy at ss_cold had nb1 at -12.5 V at 96.0 ns, after VS fell from 0.39 V to -0.04 V at the entry, and stopped at 97.52 ns as signoff sim did.
 - The stack does it on its own. The stack and the splitter alone, driven by the recorded VDD, VS and VR, put nb1 at -17.2 V; started from 0 V with VDD at 1.2 V (a uic start) they put it at -229 V. Each node carries a few nanoamperes and has almost no capacitance of its own, while the quasi-static PSP charge of each 100 um channel (260 fF) moves with VS and VDD, so the model throws the node volts past the rails. The kit's NQS variant of the device (rfmode=1) still took nb1 to -7 V, one 0.15/1200 um device took its drain nb to -15 V, and the same 1200 um cut into 120 devices of 10 um or 300 of 4 um still took a node to -1.4 V and -0.38 V.
@@ -31,22 +31,28 @@ The step bound took away the long steps, but standby at ss_cold and powerup at f
 - With the bound, the four scratch copies above ran through their stop times (retention to 45 ns, standby to 130 ns, powerup to 100 ns, access at ss_cold to 70 ns). Iterations per time point fell from about 20 to 3, so the bound costs no CPU time: the retention case took 1019 iterations to 45 ns against 3448 to its stop at 32 ns.
 - benches/bias_ic.spice starts the bias stack of srcref near its level in the uic decks (rw, access).
 - powerup no longer overrides the method with trap, and its pin drivers ramp with VDD, so no pin sits above the macro's supply in the ramp.
-- srcref: each of the bias stack's eleven inner nodes nb1 to nb11 and the splitter node nb hold a 7 by 7 um MIM (74 fF) to VDD (CNB1 to CNB12). 74 fF is more than the drain share (4/15) of one device's 260 fF channel, so the channel's charge can no longer throw a node volts past the rails. The caps carry no DC current, so the DC levels stay: the leakage bench at ff_hot gives the same VS and VR and 386.1 pA per bit (signoff sim on the commit that adds the caps, with MPKD at 1/0.5 um; design note on the shared standby node).
-- benches/bias_ic.spice still starts the stack near its level in the uic decks: with the caps the nodes stay on the rails from 0 V, but would take microseconds to charge.
 
-## With the caps
+## The stack caps, tried and taken out
 
-Before the caps, in the CI run of commit ce1dcbc and in single runs after it, standby stopped at ss_cold (53.7 ns, later 97.5 ns) and powerup at tt, ff_hot, sf_cold and fs_hot (232 to 339 ns). With the caps, single signoff sim runs on the commit that adds them (schematic with the extracted slice) ran through at every corner:
+Commit 7479c7b gave each of the stack's eleven inner nodes nb1 to nb11 and the splitter node nb a 7 by 7 um MIM (74 fF) to VDD (CNB1 to CNB12), more than the drain share (4/15) of one device's 260 fF channel, so that the channel's charge could not throw a node past the rails; benches/bias_ic.spice still started the stack near its level. Single signoff sim runs of that commit (schematic with the extracted slice) ran through every deck that had stopped:
 
-| deck | corner | stop | rows |
-|---|---|---|---|
-| powerup | tt, ss_cold, ff_hot, sf_cold, fs_hot | none | startup 0 faults at all five |
-| standby | tt, ss_cold, ff_hot, sf_cold, fs_hot | none | standby_entry 0.63%, 5.46%, 0.91%, 1.87%, 0.15%; exit worst 7.85 ns at ss_cold |
-| entry, nominal | ss_cold | none (stopped at 6.1 ns before) | 6.04% |
-| entry, nominal, crossing ff_cold | ff_cold | none (stopped at 2.0 ns before) | 1.16% |
-| entry, nominal | tt | none | entry_typical 0.71% |
+| deck | corner | rows |
+|---|---|---|
+| powerup | tt, ss_cold, ff_hot, sf_cold, fs_hot | startup 0 faults at all five |
+| standby | tt, ss_cold, ff_hot, sf_cold, fs_hot | standby_entry 0.63%, 5.46%, 0.91%, 1.87%, 0.15%; exit worst 7.85 ns at ss_cold |
+| entry, nominal | tt, ss_cold | 0.71%, 6.04% (ss_cold stopped at 6.1 ns before) |
+| entry, nominal, crossing ff_cold | ff_cold | 1.16% (stopped at 2.0 ns before) |
 
-The entry after the ramp still misses (design note on the shared standby node); that is a level, not a stop.
+The CI run of commit 7479c7b then stopped where nothing had stopped before: rw at tt at 152.3 ns ("Timestep too small", node rgnd), and retention's operating point, part 0, at tt and sf_cold (dynamic and true gmin stepping, source stepping and the transient operating point all failed). Scratch copies of those run folders:
+
+| copy, tt | rw to 170 ns | retention, part 0 operating point |
+|---|---|---|
+| as in CI (caps, MPKD 1/0.5) | stops at 152.3 ns | fails |
+| caps taken out | runs | dynamic gmin stepping converges |
+| caps, MPKD back at 2/0.13 | runs | fails |
+| neither | runs | source stepping converges |
+
+A change that adds no DC path and no node of the main circuit thus decides whether the operating point converges, and where a transient stops. The caps moved the stops, they did not cure them, and they were taken out (commit 47a95b6). The stops of powerup at four corners and the cases at ss_cold and ff_cold in the entry bench stand again in signoff/pending.
 
 ## Earlier trials
 

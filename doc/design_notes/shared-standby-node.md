@@ -75,9 +75,9 @@ At the hot corners the cells lift the level by 62 to 69 mV, about 20%, so such a
 
 ## After the supply ramp
 
-With the caps on the bias stack (design note on the time step at RGND) the powerup deck runs through at every corner, which shows what the start-up paragraph above guessed wrong: VR does not start low, it rides up with the supply. The splitter's gates on VR, MGR's gate and CKB couple it to VDD and to nodes that follow VDD, so at tt VR stood at 0.49 VDD through the ramp, 592 mV at its end (100 ns), and fell only to 523 mV by the entry at 250 ns, through its one clamp unit. The entry then lands the rows on VR, far above the clamp level.
+With the caps on the bias stack of commit 7479c7b (design note on the time step at RGND) the powerup deck ran through at every corner, which showed what the start-up paragraph above guessed wrong: VR does not start low, it rides up with the supply. The splitter's gates on VR, MGR's gate and CKB couple it to VDD and to nodes that follow VDD, so at tt VR stood at 0.49 VDD through the ramp, 592 mV at its end (100 ns), and fell only to 523 mV by the entry at 250 ns, through its one clamp unit. The entry then lands the rows on VR, far above the clamp level.
 
-| powerup, signoff sim on the commit that adds the stack caps, schematic with the extracted slice | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| powerup, signoff sim, commit 7479c7b (with the stack caps), schematic with the extracted slice | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | clamp level (mV) | 336.3 | 392.6 | 332.2 | 335.0 | 330.8 |
 | VR at the entry (mV) | 523.6 | 530.3 | 496.1 | 490.4 | 484.6 |
@@ -93,3 +93,5 @@ A MIM from VR to VSS was tried to divide the coupling down to the level (scratch
 | 14 x 14 um, 294 fF | 42.8% (177 mV) | 57.5% (136 mV) | 31.0% (228 mV) |
 
 A divider sets VR in proportion to the supply and to each corner's capacitances, while the clamp level is nearly flat, so the size that lands ff_hot leaves ss_cold 45% low, and the sizes between them miss both (interpolated: about 65 fF for ss_cold, 110 fF for tt, 145 fF for ff_hot). It was not kept. What would meet the row is a reference that reaches its own DC level within the 150 ns after the ramp, and VR's level is set by nanoamperes.
+
+The stack caps were taken out again, as they moved the NaN stop into rw and retention (design note on the time step at RGND). Without them the powerup deck stops at four corners; at ss_cold, where it runs, VR stood at 527 mV at the entry (commit 6e1455c), so it rides up with the supply there too.
