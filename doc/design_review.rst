@@ -149,8 +149,8 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
        reset short from VR to VS set VR to the active level of VS and was taken out. The
        kick lands VS on VR and stops its sink after its source (design note on the kick
        follower).
-     - standby (row ``standby_entry``, met at all five corners, worst 3.11% at sf_cold,
-       signoff sim at each corner, commit 6e1455c) and powerup (row
+     - standby (row ``standby_entry``, met at all five corners, worst 3.14% at sf_cold,
+       CI run of commit 47a95b6) and powerup (row
        ``standby_entry_after_ramp``, pending: VR rides up with the supply in the ramp and
        stands 485 to 530 mV at the first entry; design note on the shared standby node).
        ``make gmin`` records
@@ -169,17 +169,19 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
        start the bias stack near its level. The remaining stops start at srcref's bias
        stack, whose nanoampere nodes the channels' charge throws volts off the rails;
        74 fF MIMs on its nodes ran powerup through at every corner but moved the stop
-       into rw and retention, and were taken out. powerup still stops at four corners
-       (design note on the time step at RGND).
+       into rw and retention, and were taken out. In the CI run of commit 47a95b6 rw stops
+       at ff_hot and powerup at three corners (design note on the time step at RGND).
      - rw writes a distinct word at every address and reads them back in a scrambled order
        at every corner (rows ``function`` and ``function_typical``, 0 errors at all five
-       in the CI run of commit ce1dcbc); the remaining stops are pending under the rows
-       they leave unmeasured (``startup``, ``standby_entry_after_ramp``).
+       in the CI run of commit ce1dcbc; at four corners in the CI run of commit 47a95b6);
+       the remaining stops are pending under the rows they leave unmeasured (``function``,
+       ``startup``, ``standby_entry_after_ramp``).
    * - D6
      - The benches take about 24,300 CPU-seconds.
      - serious
      - Allotment and CI figures in the design note on bench CPU time.
-     - Not met: 31,781 CPU-seconds in the CI run of commit ce1dcbc (pending ``ci_cpu``).
+     - Not met: 31,781 CPU-seconds in the CI run of commit ce1dcbc and 32,528 in that of
+       commit 7479c7b (pending ``ci_cpu``).
    * - D7
      - The leaf schematics show no circuit.
      - minor
@@ -190,8 +192,8 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - Each row clamps on its own diodes while the kick aims at one replica.
      - serious
      - One shared node is both the clamp and the kick's target (D3).
-     - entry, 40 samples at tt (own row ``standby_entry_mc``): 6.73% at mean + 3 sigma,
-       signoff sim, commit 6e1455c.
+     - entry, 40 samples at tt (own row ``standby_entry_mc``): 6.77% at mean + 3 sigma,
+       CI run of commit 47a95b6 (6.73% by signoff sim at commit 6e1455c).
    * - D9
      - Thin oxide holds 1.52 V for the whole of standby.
      - serious

@@ -51,30 +51,33 @@ The column slice (column 0 with the row 0 source driver) is drawn by `layout/col
 
 ## Results
 
-Figures of the CI run of commit ce1dcbc (`.ci/run` on a clean clone; `signoff run signoff/enkfivetsram.toml`, schematic with the extracted column slice, five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
+Figures of the CI run of commit 47a95b6 (`.ci/run` on a clean clone with an empty HOME; `signoff run signoff/enkfivetsram.toml`, schematic with the extracted column slice, five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
+| Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 at tt, ss_cold, sf_cold and fs_hot; not measured at ff_hot, where the deck stops (pending) | ff_hot | rw |
 | Retention, checkerboard and inverse over 1 us of standby (retention.errors) | 0 bits | 0 | all five corners | retention |
-| Active power at 50 MHz (rw.power_uw) | 150 uW | 116 uW | tt | rw |
+| Active power at 50 MHz (rw.power_uw) | 150 uW | 116.1 uW | tt | rw |
 | Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
-| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.3 mV | ff_hot | access |
+| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.65 mV | ff_hot | access |
 | VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.53 mV | ff_hot | access |
 | Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | all five corners | access |
-| Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 102.7 mV | ss_cold | write_margin |
-| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 128.6 mV | ff_hot | read_snm |
-| Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 350.6 mV | tt | hold_snm |
-| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 383.2 pA (383.8 pA in the CI run) | ff_hot | leakage, signoff sim, commit 0f3fc2a |
-| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3547 pA (3535 pA in the CI run), 2555 pA of it the controller | ff_hot | leakage, signoff sim, commit 0f3fc2a |
-| Standby entry, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 11.7%, not met (9.6% at tt, 9.5% at fs_hot, 4.0% at sf_cold); not measured at ss_cold | ff_hot | standby, signoff sim at each corner, commit 0f3fc2a |
-| Standby exit, first correct read (standby.exit_read_ns) | 10 ns | 6.88 ns; not measured at ss_cold | fs_hot | standby, as above |
-| Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 13.9%, not met (12.7% in the CI run, with the reset short) | tt | entry, signoff sim, commit 0f3fc2a |
-| Power-up faults and entry after the ramp (powerup) | 0 nodes, 10% | 0 and 25.7% at fs_hot; the deck stops at the other corners | fs_hot | powerup, signoff sim at each corner, commit 0f3fc2a |
+| Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 109.4 mV | ss_cold | write_margin |
+| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 122.2 mV | ff_hot | read_snm |
+| Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 353.0 mV | tt | hold_snm |
+| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 385.9 pA | ff_hot | leakage |
+| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3547 pA, 2555 pA of it the controller and 379 pA the delay lines | ff_hot | leakage |
+| Standby entry, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 3.14% | sf_cold | standby |
+| Standby exit, first correct read (standby.exit_read_ns) | 10 ns | 7.85 ns | ss_cold | standby |
+| VL2 at WL rise in the exit read (standby.vl2_exit_wl_mv) | 30 mV | 1.39 mV | ff_hot | standby |
+| Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 6.77% | tt | entry |
+| Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.42% | tt | entry |
+| Power-up faults (powerup.faults) | 0 nodes | 0 at tt and ss_cold; the deck stops at the other three corners (pending) | ff_hot, sf_cold, fs_hot | powerup |
+| Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 47.0% at tt, 15.9% at ss_cold, not met (pending) | tt | powerup |
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.215 uA | sf_cold | junction |
-| Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.01 ns | fs_hot | colslice (extracted slice alone) |
+| Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 
-The standby and powerup rows come from single runs after the reset short of srcref was taken out; the other rows did not change with it, as the short is off outside reset, except retention, which was rerun at every corner: 0 errors at all five. The standby deck stops at ss_cold and the powerup deck at four corners (design note on the time step at RGND). The standby entry still misses at ff_hot, where the kick lands under its target (design note on the shared standby node). CI took 31,781 CPU-seconds of simulation against the 12,000 allotted (design note on bench CPU time).
+The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 32,528 CPU-seconds in the CI run of commit 7479c7b against the 12,000 allotted (design note on bench CPU time). The NaN stops of rw and powerup are in the design note on the time step at RGND.
 
 ## Sign-off
 
@@ -90,7 +93,7 @@ and this passes the tests of the measurement code:
 
     make test
 
-Both make a Python environment in build/venv first. `make r4` runs the cell leakage sweep at ff_hot, and `bash .ci/run` is the whole CI.
+Both make a Python environment in build/venv first. `make r4` runs the cell leakage sweep at ff_hot, `make crossings` the crossing corners and `make gmin` the standby level at low gmin (by hand, never in CI), and `bash .ci/run` is the whole CI.
 
 ## Layout of the repository
 

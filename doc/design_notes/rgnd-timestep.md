@@ -54,6 +54,17 @@ The CI run of commit 7479c7b then stopped where nothing had stopped before: rw a
 
 A change that adds no DC path and no node of the main circuit thus decides whether the operating point converges, and where a transient stops. The caps moved the stops, they did not cure them, and they were taken out (commit 47a95b6). The stops of powerup at four corners and the cases at ss_cold and ff_cold in the entry bench stand again in signoff/pending.
 
+## After the caps were taken out
+
+The CI run of commit 47a95b6 (no caps, MPKD 1/0.5 um, schematic with the extracted slice) stopped rw at ff_hot at 271.8 ns (node rgnd), where the CI run of commit ce1dcbc, before the kick change, had run through; rw ran at the other four corners with 0 errors, and retention at all five. powerup ran at tt and ss_cold (0 faults) and stopped at ff_hot, sf_cold and fs_hot at 250.9, 232.7 and 255.8 ns. Two more trials on scratch copies of that run's folders:
+
+| trial | rw ff_hot | other decks |
+|---|---|---|
+| 0.78 x 0.78 um n+ diodes from nb1 to nb11 and nb to VSS, to stop the nodes going below ground | ran past the stop (to 290 ns) | rw at sf_cold stopped at 32.7 ns, the step failing in one of the diodes; the other copies were ended unfinished |
+| 100 ps step bound | ran past the stop (to 290 ns) | not tried |
+
+Neither was kept. rw's stop at ff_hot stands in signoff/pending under the row function, with powerup's under startup and standby_entry_after_ramp.
+
 ## Earlier trials
 
 A 432-device bias stack of 0.15 by 10 um devices removed two scratch stops but not the CI stops, and made a write_margin sample take 208 CPU-seconds instead of 21; it was taken out again. A series resistor in the RGND decoupling and 1 ohm per block to RGND left the stop in place.
