@@ -71,3 +71,24 @@ Three attempts at the macro benches were recorded:
 | abstol 1e-10 alone (same copy) | no change in points or iterations |
 
 ngspice evaluates every OSDI device at every iteration (the kit's PSP models have no bypass), so the remaining cuts are a cheaper macro netlist or fewer rows on transistors. Neither is open to us: the specification wants the whole macro with its controller on transistors at every corner. The item stays pending with these figures.
+
+## CI run of commit bcb5fe4
+
+`.ci/run` on a clean clone with an empty HOME ran 63.6 minutes on 8 cores (user time 489 minutes), SIGNOFF PASS for colslice and SIGNOFF OPEN for enkfivetsram. ngspice's time per run, summed per bench from the run logs (elapsed where the log prints it, analysis time otherwise):
+
+| Bench | Runs | Allotment (CPU-s) | CI (CPU-s) | Stops |
+|---|---|---|---|---|
+| rw | 5 | 1,300 | 5,186 | 1 (ff_hot, 271.8 ns) |
+| retention | 5 | 1,300 | 11,274 | 0 |
+| access | 5 | 1,300 | 2,741 | 0 |
+| standby | 5 | 1,300 | 2,838 | 0 |
+| powerup | 5 | 1,300 | 1,334 | 3 |
+| write_margin | 200 | 900 | 3,787 | 0 |
+| read_snm | 200 | 900 | 1,982 | 0 |
+| hold_snm | 40 | 900 | 112 | 0 |
+| entry | 41 | (none set) | 3,736 | 0 |
+| leakage, junction | 6 | 300 | 123 | 0 |
+| planted circuit fault | 2 | 600 | 90 | |
+| Total | | 12,000 | 33,202 | |
+
+rw is lower than in the run of commit ce1dcbc only because it stopped early at ff_hot. retention grew from 9,016 to 11,274 with the kick change and the long MPKD; the cause was not looked into.
