@@ -169,8 +169,9 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
        start the bias stack near its level. The remaining stops start at srcref's bias
        stack, whose nanoampere nodes the channels' charge throws volts off the rails;
        74 fF MIMs on its nodes ran powerup through at every corner but moved the stop
-       into rw and retention, and were taken out. In the CI run of commit 47a95b6 rw stops
-       at ff_hot and powerup at three corners (design note on the time step at RGND).
+       into rw and retention, and were taken out. In the CI run of commit 47a95b6 rw stopped
+       at ff_hot and powerup at three corners; rw now bounds its step to 100 ps, with which
+       it ran at all five (design note on the time step at RGND).
      - rw writes a distinct word at every address and reads them back in a scrambled order
        at every corner (rows ``function`` and ``function_typical``, 0 errors at all five
        in the CI run of commit ce1dcbc; at four corners in the CI run of commit 47a95b6);
@@ -203,7 +204,9 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - The wordline drivers and delay lines leak more than the slice may.
      - serious
      - The wordline drivers' last stages and the dummy wordline cells sit on VDG. The delay
-       lines and the controller are not gated yet.
+       lines and the controller are not gated yet: headers on the delay lines' write and
+       kick stages saved 7 nA but moved NaN stops into retention, standby and powerup, and
+       were taken out (design note on the delay lines' output stages).
      - leakage prints ``macro_pa_per_bit`` and each block's share (reported row
        ``macro_standby_leakage``).
    * - D11

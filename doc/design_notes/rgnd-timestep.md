@@ -27,7 +27,7 @@ The step bound took away the long steps, but standby at ss_cold and powerup at f
 
 ## Fix
 
-- Every macro bench bounds its step to 200 ps: rw, access, standby and powerup in the tran line; retention with a timing grid (benches/stim/retention_grid.spice, corners every 0.5 ns, driving only its own resistor) from reset to 60 ns after the entry and from the exit on, so that the clock-stopped hold still takes steps of up to 10 ns.
+- Every macro bench bounds its step to 200 ps: access, standby and powerup in the tran line, rw to 100 ps since (section on the 100 ps bound below); retention with a timing grid (benches/stim/retention_grid.spice, corners every 0.5 ns, driving only its own resistor) from reset to 60 ns after the entry and from the exit on, so that the clock-stopped hold still takes steps of up to 10 ns.
 - With the bound, the four scratch copies above ran through their stop times (retention to 45 ns, standby to 130 ns, powerup to 100 ns, access at ss_cold to 70 ns). Iterations per time point fell from about 20 to 3, so the bound costs no CPU time: the retention case took 1019 iterations to 45 ns against 3448 to its stop at 32 ns.
 - benches/bias_ic.spice starts the bias stack of srcref near its level in the uic decks (rw, access).
 - powerup no longer overrides the method with trap, and its pin drivers ramp with VDD, so no pin sits above the macro's supply in the ramp.
@@ -64,6 +64,18 @@ The CI run of commit 47a95b6 (no caps, MPKD 1/0.5 um, schematic with the extract
 | 100 ps step bound | ran past the stop (to 290 ns) | not tried |
 
 Neither was kept. rw's stop at ff_hot stands in signoff/pending under the row function, with powerup's under startup and standby_entry_after_ramp.
+
+## The 100 ps bound in rw
+
+rw stopped at ff_hot at 271.8 ns with the 200 ps bound in the CI run of commit 47a95b6, and a trial circuit change (design note on the delay lines' output stages) moved that stop to sf_cold at 192.8 ns. Scratch copies of the five run folders of commit 83662b6 with a 100 ps bound, and nothing else changed, ran to the end at every corner:
+
+| rw, 100 ps bound, schematic with the extracted slice | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 | 0 |
+| time points | 11,979 | 11,118 | 12,391 | 11,438 | 11,153 |
+| ngspice elapsed (s), up to twelve runs at once on 8 cores | 1,368 | 1,378 | 1,345 | 1,366 | 1,295 |
+
+The trial circuit with the same bound ran through at all five as well. rw at tt took 9,130 time points and 1,291 s with the 200 ps bound (signoff sim under the same load). rw now bounds its step to 100 ps. Like the bounds before it, this is a setting under which these trajectories run through, not a cure of the stack's charge: the same bound in powerup ran one corner through and stopped four (scratch copies with the trial circuit).
 
 ## Earlier trials
 
