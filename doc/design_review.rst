@@ -170,19 +170,19 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
        stack, whose nanoampere nodes the channels' charge throws volts off the rails;
        74 fF MIMs on its nodes ran powerup through at every corner but moved the stop
        into rw and retention, and were taken out. In the CI run of commit 47a95b6 rw stopped
-       at ff_hot and powerup at three corners; rw now bounds its step to 100 ps, with which
-       it ran at all five (design note on the time step at RGND).
+       at ff_hot and powerup at three corners; rw now bounds its step to 100 ps, and ran at
+       all five in the CI run of commit d679a82 (design note on the time step at RGND).
+       powerup still stops at three corners.
      - rw writes a distinct word at every address and reads them back in a scrambled order
        at every corner (rows ``function`` and ``function_typical``, 0 errors at all five
-       in the CI run of commit ce1dcbc; at four corners in the CI run of commit 47a95b6);
-       the remaining stops are pending under the rows they leave unmeasured (``function``,
-       ``startup``, ``standby_entry_after_ramp``).
+       in the CI runs of commits ce1dcbc and d679a82); powerup's stops are pending under the
+       rows they leave unmeasured (``startup``, ``standby_entry_after_ramp``).
    * - D6
      - The benches take about 24,300 CPU-seconds.
      - serious
      - Allotment and CI figures in the design note on bench CPU time.
-     - Not met: 31,781 CPU-seconds in the CI run of commit ce1dcbc and 32,528 in that of
-       commit 7479c7b (pending ``ci_cpu``).
+     - Not met: 31,781 CPU-seconds in the CI run of commit ce1dcbc, 32,528 in that of
+       commit 7479c7b and 38,365 in that of commit d679a82 (pending ``ci_cpu``).
    * - D7
      - The leaf schematics show no circuit.
      - minor

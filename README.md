@@ -51,13 +51,13 @@ The column slice (column 0 with the row 0 source driver) is drawn by `layout/col
 
 ## Results
 
-Figures of the CI run of commit 47a95b6 (`.ci/run` on a clean clone with an empty HOME; `signoff run signoff/enkfivetsram.toml`, schematic with the extracted column slice, five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
+Figures of the CI run of commit d679a82 (`.ci/run` on a clean clone with an empty HOME; `signoff run signoff/enkfivetsram.toml`, schematic with the extracted column slice, five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 at tt, ss_cold, sf_cold and fs_hot; not measured at ff_hot, where the deck stops (pending) | ff_hot | rw |
+| Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
 | Retention, checkerboard and inverse over 1 us of standby (retention.errors) | 0 bits | 0 | all five corners | retention |
-| Active power at 50 MHz (rw.power_uw) | 150 uW | 116.1 uW | tt | rw |
+| Active power at 50 MHz (rw.power_uw) | 150 uW | 116.2 uW | tt | rw |
 | Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
 | VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.65 mV | ff_hot | access |
 | VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.53 mV | ff_hot | access |
@@ -77,7 +77,7 @@ Figures of the CI run of commit 47a95b6 (`.ci/run` on a clean clone with an empt
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.215 uA | sf_cold | junction |
 | Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 
-The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 32,528 CPU-seconds in the CI run of commit 7479c7b against the 12,000 allotted (design note on bench CPU time). The NaN stops of rw and powerup are in the design note on the time step at RGND.
+The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 38,365 CPU-seconds in that run against the 12,000 allotted (design note on bench CPU time). The NaN stops of powerup are in the design note on the time step at RGND.
 
 ## Sign-off
 

@@ -92,3 +92,25 @@ ngspice evaluates every OSDI device at every iteration (the kit's PSP models hav
 | Total | | 12,000 | 33,202 | |
 
 rw is lower than in the run of commit ce1dcbc only because it stopped early at ff_hot. retention grew from 9,016 to 11,274 with the kick change and the long MPKD; the cause was not looked into.
+
+## CI run of commit d679a82
+
+`.ci/run` on a clean clone with an empty HOME ran 73.9 minutes on 8 cores (user time 567 minutes), SIGNOFF PASS for colslice and SIGNOFF OPEN for enkfivetsram. ngspice's time per run, summed per bench from the run logs (elapsed where the log prints it, analysis time otherwise):
+
+| Bench | Runs | Allotment (CPU-s) | CI (CPU-s) | Stops |
+|---|---|---|---|---|
+| rw | 5 | 1,300 | 7,104 | 0 |
+| retention | 5 | 1,300 | 12,382 | 0 |
+| access | 5 | 1,300 | 2,962 | 0 |
+| standby | 5 | 1,300 | 3,109 | 0 |
+| powerup | 5 | 1,300 | 1,482 | 3 |
+| write_margin | 200 | 900 | 4,192 | 0 |
+| read_snm | 200 | 900 | 2,136 | 0 |
+| hold_snm | 40 | 900 | 119 | 0 |
+| entry | 41 | (none set) | 4,589 | 0 |
+| leakage, junction | 6 | 300 | 134 | 0 |
+| colslice: slice_read | 5 | 700 | 50 | 0 |
+| planted circuit fault | 2 | 600 | 106 | |
+| Total | | 12,000 | 38,365 | |
+
+rw now runs to its end at every corner with the 100 ps step bound (design note on the time step at RGND), which is most of its rise from 5,186. The other benches ran the same decks as in the run of commit bcb5fe4; their higher figures are elapsed times on a machine that ran up to eight of them at once, and vary with that load.

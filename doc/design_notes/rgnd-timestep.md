@@ -75,7 +75,7 @@ rw stopped at ff_hot at 271.8 ns with the 200 ps bound in the CI run of commit 4
 | time points | 11,979 | 11,118 | 12,391 | 11,438 | 11,153 |
 | ngspice elapsed (s), up to twelve runs at once on 8 cores | 1,368 | 1,378 | 1,345 | 1,366 | 1,295 |
 
-The trial circuit with the same bound ran through at all five as well. rw at tt took 9,130 time points and 1,291 s with the 200 ps bound (signoff sim under the same load). rw now bounds its step to 100 ps. Like the bounds before it, this is a setting under which these trajectories run through, not a cure of the stack's charge: the same bound in powerup ran one corner through and stopped four (scratch copies with the trial circuit).
+The trial circuit with the same bound ran through at all five as well. rw at tt took 9,130 time points and 1,291 s with the 200 ps bound (signoff sim under the same load). rw now bounds its step to 100 ps, and the CI run of commit d679a82 ran it at all five corners with 0 errors, the same figures as these copies. Like the bounds before it, this is a setting under which these trajectories run through, not a cure of the stack's charge: the same bound in powerup ran one corner through and stopped four (scratch copies with the trial circuit).
 
 ## Earlier trials
 
