@@ -63,7 +63,7 @@ The CI run of commit 47a95b6 (no caps, MPKD 1/0.5 um, schematic with the extract
 | 0.78 x 0.78 um n+ diodes from nb1 to nb11 and nb to VSS, to stop the nodes going below ground | ran past the stop (to 290 ns) | rw at sf_cold stopped at 32.7 ns, the step failing in one of the diodes; the other copies were ended unfinished |
 | 100 ps step bound | ran past the stop (to 290 ns) | not tried |
 
-Neither was kept. rw's stop at ff_hot stands in signoff/pending under the row function, with powerup's under startup and standby_entry_after_ramp.
+Neither was kept then. rw's stop at ff_hot stood in signoff/pending under the row function until the 100 ps bound below; powerup's stand there under startup and standby_entry_after_ramp.
 
 ## The 100 ps bound in rw
 
