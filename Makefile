@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | $(XSCHEM_HOME)/.xschem
 	grep -q '^\.subckt $* ' $@
 
 # controller
-ctrl: build/ctrl/sram_ctrl.spice
+ctrl: build/ctrl/sram_ctrl.spice build/ctrl/sram_ctrl_gates.spice
 
 build/ctrl/sram_ctrl.v: rtl/sram_ctrl.sv rtl/synth.tcl
 	mkdir -p build/ctrl
@@ -39,6 +39,10 @@ build/ctrl/sram_ctrl.v: rtl/sram_ctrl.sv rtl/synth.tcl
 
 build/ctrl/sram_ctrl.spice: build/ctrl/sram_ctrl.v enkfive/gatenet.py | $(PYTHON)
 	$(PYTHON) -m enkfive.gatenet --top sram_ctrl --cells $(STDCELL_SPICE) -o $@ $<
+
+# the gates alone, for benches that take the kit cells from their extracted layouts
+build/ctrl/sram_ctrl_gates.spice: build/ctrl/sram_ctrl.spice
+	sed '/^\.ends sram_ctrl/q' $< >$@
 
 # the macro at tt, write and read back with its controller
 macro: all | $(PYTHON)

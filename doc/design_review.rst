@@ -228,3 +228,9 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - minor
      - Design note on bench CPU time.
      - That note.
+   * - D14
+     - rw simulates rows and columns 1 to 15 without their drawn wiring, so a write in
+       every cycle with every position drawn takes 166.8 uW at tt.
+     - serious
+     - Not fixed yet (pending).
+     - activepower (design note on active power with the drawn views).

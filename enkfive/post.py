@@ -275,6 +275,27 @@ def rw():
     _print("vl1_w1_min_v", lowest)
 
 
+def kind_power(wave, cycles, kind, vdd):
+    """Mean supply power over the run of cycles of one kind, in W."""
+    edges = _edges(cycles)
+    index = [i for i, c in enumerate(cycles) if c.kind == kind]
+    if not index:
+        raise MeasureError(f"no {kind} cycles")
+    if index != list(range(index[0], index[-1] + 1)):
+        raise MeasureError(f"the {kind} cycles are not one run")
+    period = stimulus.PERIOD_NS * 1e-9
+    return supply_power(wave.time, wave["i(vdd)"], wave["i(vrgnd)"], vdd, edges[index[0]], edges[index[-1]] + period)
+
+
+def activepower():
+    vdd = _vdd()
+    wave = read_wrdata(_folder() / "activepower.txt", Q + ["i(vdd)", "i(vrgnd)"])
+    cycles = stimulus.activepower_cycles()
+    _print("errors", read_errors(wave, _expect("activepower"), vdd))
+    _print("write_power_uw", kind_power(wave, cycles, "write", vdd) * 1e6)
+    _print("read_power_uw", kind_power(wave, cycles, "read", vdd) * 1e6)
+
+
 def retention():
     vdd = _vdd()
     errors = 0
@@ -575,7 +596,7 @@ def slice_read():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"rw": rw, "retention": retention, "access": access, "standby": standby, "powerup": powerup,
+    benches = {"rw": rw, "activepower": activepower, "retention": retention, "access": access, "standby": standby, "powerup": powerup,
                "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "hold_snm": hold_snm,
                "junction": junction, "slice_read": slice_read, "entry": entry}
     if len(argv) != 1 or argv[0] not in benches:

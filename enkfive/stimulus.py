@@ -156,19 +156,23 @@ def read_expect(path):
     return reads
 
 
-def cell_node(row, bit, node):
-    """A cell's inner node. The slice is an extracted layout, whose inner nets are flat names."""
+def cell_node(row, bit, node, drawn=False):
+    """A cell's inner node. An extracted layout (the slice, and every column when drawn) has flat names."""
     if bit == 0:
         return f"xdut.xslice.xcell{row}_{node}"
+    if drawn:
+        return f"xdut.xcol{bit}.xcell{row}_{node}"
     return f"xdut.xcol{bit}.xcell{row}.{node}"
 
 
-def ic_text(words, title, q=None):
+def ic_text(words, title, q=None, drawn=False):
     """.ic lines that start every array cell in the state of words[row], and the replica row as macro_ic.spice.
 
     A cell holding 1 has node A high. Only the high node is set, the low node follows its source.
-    With q, the sense latches also start holding that word on Q.
+    With q, the sense latches also start holding that word on Q. drawn: every column is extracted.
     """
+    if q is not None and drawn:
+        raise MeasureError(f"{title}: a start word on Q needs the schematic columns")
     if sorted(words) != list(range(16)):
         raise MeasureError(f"{title}: start words for rows {sorted(words)}, expected rows 0 to 15")
     for word in list(words.values()) + ([] if q is None else [q]):
@@ -178,7 +182,7 @@ def ic_text(words, title, q=None):
     for row in range(16):
         for bit in range(WIDTH):
             node = "a" if words[row] >> bit & 1 else "b"
-            lines.append(f".ic v({cell_node(row, bit, node)})={{vdd}}")
+            lines.append(f".ic v({cell_node(row, bit, node, drawn)})={{vdd}}")
     # replica cells alternate their held node, as in macro_ic.spice
     lines += [f".ic v(xdut.xrcell{row}.{'b' if row % 2 == 0 else 'a'})={{vdd}}" for row in range(8)]
     if q is not None:
@@ -220,6 +224,20 @@ def rw_cycles():
     cycles += [Cycle(R, addr) for addr in RW_READ_ORDER]
     cycles += [Cycle(W, 0x0, 0x0001), Cycle(W, 0xF, 0xFFFE), Cycle(R, 0x0), Cycle(R, 0xF)]
     return cycles
+
+
+CHECKERBOARD = (0xAAAA, 0x5555)    # even rows, odd rows
+
+
+def checkerboard(row, invert=False):
+    word = CHECKERBOARD[row % 2]
+    return word ^ 0xFFFF if invert else word
+
+
+def activepower_cycles():
+    """A write in every cycle over the inverse checkerboard, so every bit flips, then a read in every cycle."""
+    return [Cycle(I)] + [Cycle(W, addr, checkerboard(addr), note="write") for addr in RW_READ_ORDER] + \
+        [Cycle(R, addr, note="read") for addr in RW_READ_ORDER]
 
 
 def five_cycles():
@@ -305,7 +323,10 @@ SEQUENCES = {"rw": [(rw_cycles(), None, None)], "cycles5": [(five_cycles(), None
              "retention": [(retention_cycles(), retention_start(p), None) for p in RETENTION_PATTERNS],
              "access": [(access_cycles(w), access_start(w), w ^ 0xFFFF) for w in ACCESS_WORDS],
              "standby": [(standby_cycles(), None, None)],
-             "powerup": [(powerup_cycles(), None, None)]}
+             "powerup": [(powerup_cycles(), None, None)],
+             "activepower": [(activepower_cycles(), {row: checkerboard(row, True) for row in range(16)}, None)]}
+# benches whose columns are all extracted layouts
+DRAWN = {"activepower"}
 TIMES = {"powerup": (POWERUP_FIRST_NS, POWERUP_RESET_NS)}
 # step grids of the decks whose holds take long steps
 GRIDS = {"retention": retention_grid}
@@ -328,7 +349,7 @@ def main(argv=None):
             name = part_name(bench, part)
             (out / f"{name}.spice").write_text(spice(cycles, name, first=first, reset=reset))
             if start:
-                (out / f"{name}_ic.spice").write_text(ic_text(start, name, q))
+                (out / f"{name}_ic.spice").write_text(ic_text(start, name, q, bench in DRAWN))
             if any(c.kind == "read" and not c.sleep for c in cycles):
                 (out / f"{name}.expect").write_text(expect_text(cycles, first=first, preload=start))
         if bench in GRIDS:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from enkfive import post
+from enkfive import post, stimulus
 from enkfive.waves import MeasureError, Waveform
 
 VDD = 1.2
@@ -405,3 +405,39 @@ def test_entry_fails_without_one_kick_or_with_a_garbled_file(tmp_path, monkeypat
     assert post.main(["entry"]) == 1
     (tmp_path / "entry_ref.txt").unlink()
     assert post.main(["entry"]) == 1
+
+
+def _kind_wave(write_ua, read_ua):
+    """Supply current of the active power bench: write_ua through the write run, read_ua through the read run."""
+    cycles = stimulus.activepower_cycles()
+    edges = [e * 1e-9 for e in stimulus.schedule(cycles)]
+    t = np.linspace(0, edges[-1] + 20e-9, 20001)
+    i_vdd = np.zeros_like(t)
+    for edge, cycle in zip(edges, cycles):
+        inside = (t >= edge) & (t < edge + 20e-9)
+        i_vdd[inside] = -{"write": write_ua, "read": read_ua, "idle": 0.0}[cycle.kind] * 1e-6
+    return cycles, Waveform(t, {"i(vdd)": i_vdd, "i(vrgnd)": np.full_like(t, 5e-6)})
+
+
+@pytest.mark.parametrize("write_ua, read_ua", [(100.0, 50.0), (50.0, 100.0)])
+def test_kind_power_averages_its_own_run(write_ua, read_ua):
+    cycles, wave = _kind_wave(write_ua, read_ua)
+    assert post.kind_power(wave, cycles, "write", VDD) == pytest.approx(write_ua * 1e-6 * VDD + 1e-6, rel=2e-3)
+    assert post.kind_power(wave, cycles, "read", VDD) == pytest.approx(read_ua * 1e-6 * VDD + 1e-6, rel=2e-3)
+
+
+def test_kind_power_fails_without_one_run_of_the_kind():
+    cycles, wave = _kind_wave(100.0, 50.0)
+    broken = cycles[:5] + [stimulus.Cycle("read", 0)] + cycles[5:]
+    with pytest.raises(MeasureError):
+        post.kind_power(wave, broken, "write", VDD)
+    with pytest.raises(MeasureError):
+        post.kind_power(wave, [c for c in cycles if c.kind != "read"], "read", VDD)
+
+
+def test_activepower_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["activepower"]) == 1
+    (tmp_path / "activepower.txt").write_text("time v(q0) i(vdd)\n0 1.2 x\n")
+    assert post.main(["activepower"]) == 1

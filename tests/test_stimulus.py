@@ -166,3 +166,27 @@ def test_retention_grid_skips_the_hold_only():
     assert a == 0.0 and b == edges[1] + stimulus.RETENTION_SETTLE_NS
     assert c == edges[2] - stimulus.PERIOD_NS and d == edges[-1] + stimulus.PERIOD_NS
     assert c - b > 900.0
+
+
+def test_ic_text_of_drawn_columns_uses_flat_names():
+    text = stimulus.ic_text({row: 0x0002 if row == 3 else 0 for row in range(16)}, "x", drawn=True)
+    assert ".ic v(xdut.xcol1.xcell3_a)={vdd}" in text
+    assert ".ic v(xdut.xcol2.xcell3_b)={vdd}" in text
+    assert "xcell3.a" not in text
+    with pytest.raises(MeasureError):
+        stimulus.ic_text({row: 0 for row in range(16)}, "x", q=0x0001, drawn=True)
+
+
+def test_activepower_writes_flip_every_bit_then_read_back_the_checkerboard():
+    cycles = stimulus.activepower_cycles()
+    start = dict(stimulus.SEQUENCES["activepower"][0][1])
+    writes = [c for c in cycles if c.kind == "write"]
+    assert sorted(c.addr for c in writes) == list(range(16))
+    for c in writes:
+        assert c.data == start[c.addr] ^ 0xFFFF
+        assert c.data == (0xAAAA if c.addr % 2 == 0 else 0x5555)
+    words = stimulus.read_words(cycles, start)
+    assert len(words) == 16
+    assert all(word == (0xAAAA if cycles[i].addr % 2 == 0 else 0x5555) for i, word in words.items())
+    kinds = [c.kind for c in cycles]
+    assert kinds == ["idle"] + ["write"] * 16 + ["read"] * 16

@@ -114,3 +114,7 @@ rw is lower than in the run of commit ce1dcbc only because it stopped early at f
 | Total | | 12,000 | 38,365 | |
 
 rw now runs to its end at every corner with the 100 ps step bound (design note on the time step at RGND), which is most of its rise from 5,186. The other benches ran the same decks as in the run of commit bcb5fe4; their higher figures are elapsed times on a machine that ran up to eight of them at once, and vary with that load.
+
+## Active power with the drawn views
+
+The activepower bench (signoff/activepower.toml, tt only) took 1,278 CPU-seconds in a signoff sim run on the circuits of commit 8c5baa7: 33 cycles with every column and row driver extracted, about 39 CPU-seconds a cycle. It has no allotment of its own and adds to the figure above.
