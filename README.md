@@ -58,8 +58,8 @@ Figures of the CI run of commit d679a82 (`.ci/run` on a clean clone with an empt
 | Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
 | Retention, checkerboard and inverse over 1 us of standby (retention.errors) | 0 bits | 0 | all five corners | retention |
 | Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 116.2 uW | tt | rw |
-| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 166.8 uW, not met (pending) | tt | activepower, signoff sim on the circuits of commit 8c5baa7 |
-| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 137.3 uW | tt | activepower, signoff sim on the circuits of commit 8c5baa7 |
+| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 166.8 uW, not met (pending) | tt | activepower, CI run of commit 036e898 |
+| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 137.3 uW | tt | activepower, CI run of commit 036e898 |
 | Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
 | VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.65 mV | ff_hot | access |
 | VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.53 mV | ff_hot | access |

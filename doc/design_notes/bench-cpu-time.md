@@ -117,4 +117,4 @@ rw now runs to its end at every corner with the 100 ps step bound (design note o
 
 ## Active power with the drawn views
 
-The activepower bench (signoff/activepower.toml, tt only) took 1,278 CPU-seconds in a signoff sim run on the circuits of commit 8c5baa7: 33 cycles with every column and row driver extracted, about 39 CPU-seconds a cycle. It has no allotment of its own and adds to the figure above.
+The activepower bench (signoff/activepower.toml, tt only) took 1,278 CPU-seconds in a signoff sim run on the circuits of commit 8c5baa7 and 1,358 in the CI run of commit 036e898: 33 cycles with every column and row driver extracted, about 40 CPU-seconds a cycle. It has no allotment of its own and adds to the figure above. That CI run took 97.2 minutes on 8 cores (user time 541 minutes) with two or three scratch simulations beside it, so its other elapsed times are not compared here.
