@@ -49,8 +49,9 @@ The controller alone (a scratch deck with the same stimulus and kit buffers, kit
 | Attempt | Writing | Reading | Run |
 |---|---|---|---|
 | Read and write pulses from clock gates (sg13g2_slgcp_1 on CLK, enabled by the read or write request, the write one shared with the data register) in place of the four toggle flops and their XORs | 157.5 uW | 129.2 uW | activepower, signoff sim at tt in a worktree of commit 036e898 with only the controller changed, 0 errors; its new and3_1 and nor4_1 ran as kit schematics |
+| The same, with the WPH and WDRV stages and the taper stage before each at half width (WPH 4.5/1.6 um, WDRV 3.6/1.3 um) | 154.7 uW | 129.2 uW | activepower, signoff sim at tt in the same worktree, 0 errors |
 
-The attempt is not built into the macro yet: it moves the access pulses by up to 0.2 ns, so every macro bench must first run at every corner, and with RST_N in the enables the reset test must show the pulses at rest.
+Neither attempt is built into the macro yet. The clock gates move the access pulses by up to 0.2 ns and the smaller stages slow the WPH and WDRV edges, so every macro bench must first run at every corner, and with RST_N in the enables the reset test must show the pulses at rest.
 
 ## Open
 
