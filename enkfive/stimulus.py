@@ -226,17 +226,10 @@ def rw_cycles():
     return cycles
 
 
-CHECKERBOARD = (0xAAAA, 0x5555)    # even rows, odd rows
-
-
-def checkerboard(row, invert=False):
-    word = CHECKERBOARD[row % 2]
-    return word ^ 0xFFFF if invert else word
-
-
 def activepower_cycles():
     """A write in every cycle over the inverse checkerboard, so every bit flips, then a read in every cycle."""
-    return [Cycle(I)] + [Cycle(W, addr, checkerboard(addr), note="write") for addr in RW_READ_ORDER] + \
+    words = retention_start(RETENTION_PATTERNS[0])
+    return [Cycle(I)] + [Cycle(W, addr, words[addr], note="write") for addr in RW_READ_ORDER] + \
         [Cycle(R, addr, note="read") for addr in RW_READ_ORDER]
 
 
@@ -324,7 +317,7 @@ SEQUENCES = {"rw": [(rw_cycles(), None, None)], "cycles5": [(five_cycles(), None
              "access": [(access_cycles(w), access_start(w), w ^ 0xFFFF) for w in ACCESS_WORDS],
              "standby": [(standby_cycles(), None, None)],
              "powerup": [(powerup_cycles(), None, None)],
-             "activepower": [(activepower_cycles(), {row: checkerboard(row, True) for row in range(16)}, None)]}
+             "activepower": [(activepower_cycles(), retention_start(RETENTION_PATTERNS[1]), None)]}
 # benches whose columns are all extracted layouts
 DRAWN = {"activepower"}
 TIMES = {"powerup": (POWERUP_FIRST_NS, POWERUP_RESET_NS)}

@@ -117,4 +117,20 @@ rw now runs to its end at every corner with the 100 ps step bound (design note o
 
 ## Active power with the drawn views
 
-The activepower bench (signoff/activepower.toml, tt only) took 1,278 CPU-seconds in a signoff sim run on the circuits of commit 8c5baa7 and 1,358 in the CI run of commit 036e898: 33 cycles with every column and row driver extracted, about 40 CPU-seconds a cycle. It has no allotment of its own and adds to the figure above. That CI run took 97.2 minutes on 8 cores (user time 541 minutes) with two or three scratch simulations beside it, so its other elapsed times are not compared here.
+The activepower bench (signoff/activepower.toml, tt only) took 1,278 CPU-seconds in a signoff sim run on the circuits of commit 8c5baa7 and 1,358 in the CI run of commit 036e898: 33 cycles with every column and row driver extracted, about 40 CPU-seconds a cycle. It has no allotment of its own and adds to the figure above. That CI run took 97.2 minutes on 8 cores (user time 541 minutes) with two or three scratch simulations beside it, which raised the elapsed times below. ngspice's time per run, summed per bench from its run logs:
+
+| Bench | Runs | Allotment (CPU-s) | CI of 036e898 (CPU-s) |
+|---|---|---|---|
+| rw | 5 | 1,300 | 9,094 |
+| retention | 5 | 1,300 | 14,400 |
+| access | 5 | 1,300 | 2,920 |
+| standby | 5 | 1,300 | 2,462 |
+| powerup | 5 | 1,300 | 1,149 |
+| write_margin | 200 | 900 | 3,793 |
+| read_snm | 200 | 900 | 1,755 |
+| hold_snm | 40 | 900 | 83 |
+| entry | 41 | (none set) | 3,686 |
+| leakage, junction | 6 | 300 | 113 |
+| colslice: slice_read | 5 | 700 | 77 |
+| activepower | 1 | (none set) | 1,358 |
+| Total, without the planted faults | | 12,000 | 40,890 |
