@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-LEAVES := bitcell5t colio sense rowsrc srcref predec wldrv delaylines rgnddecap prectl
+LEAVES := bitcell5t colio sense rowsrc srcref predec wphgate wldrv delaylines rgnddecap prectl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 

@@ -30,6 +30,7 @@ xdrv_seln seln_src seln vdrv 0 pindrv
 
 * timing, decode and the row's source driver, as in the macro
 xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines
+xwph wph vdd 0 0 0 wph0 wph1 wph2 wph3 vdd 0 wphgate
 vwl wl 0 0
 xsrcref slp kick vr vs vdx rgx vdg vdd 0 rgnd srcref
 xrcell0 vdd 0 vr vr vdd 0 bitcell5t
@@ -40,7 +41,7 @@ xrcell4 vdd 0 vr vr vdd 0 bitcell5t
 xrcell5 vdd 0 vr vr vdd 0 bitcell5t
 xrcell6 vdd 0 vr vr vdd 0 bitcell5t
 xrcell7 vdd 0 vr vr vdd 0 bitcell5t
-xrow seln rph wph slp kick vl1 vl2 vs vdx rgx vdg vdd 0 rgnd rowsrc
+xrow seln rph wph0 slp kick vl1 vl2 vs vdx rgx vdg vdd 0 rgnd rowsrc
 
 * 16 columns: cell, precharge and write driver. The idle sense stage is only its
 * 1.1 fF of bitline load here, which saves a third of the devices of each sample.
@@ -100,7 +101,7 @@ xcsense15 bl15 0 cparasitic c=1.1f
 set wr_singlescale
 set wr_vecnames
 tran 20p 20n 0 50p
-wrdata junction.txt i(vsub) v(vl1) v(vl2) v(rph) v(wph)
+wrdata junction.txt i(vsub) v(vl1) v(vl2) v(rph) v(wph0)
 rusage time
 .endc
 .end

@@ -25,6 +25,7 @@ xdrv_d d_src d vdrv 0 pindrv
 
 * timing, decode and the row's source driver, as in the macro
 xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines
+xwph wph vdd 0 0 0 wph0 wph1 wph2 wph3 vdd 0 wphgate
 xwl vdd vdd wlen seln wl vdd 0 vdg wldrv
 xsrcref slp kick vr vs vdx rgx vdg vdd 0 rgnd srcref
 xrcell0 vdd 0 vr vr vdd 0 bitcell5t
@@ -35,7 +36,7 @@ xrcell4 vdd 0 vr vr vdd 0 bitcell5t
 xrcell5 vdd 0 vr vr vdd 0 bitcell5t
 xrcell6 vdd 0 vr vr vdd 0 bitcell5t
 xrcell7 vdd 0 vr vr vdd 0 bitcell5t
-xrow seln rph wph slp kick vl1 vl2 vs vdx rgx vdg vdd 0 rgnd rowsrc
+xrow seln rph wph0 slp kick vl1 vl2 vs vdx rgx vdg vdd 0 rgnd rowsrc
 
 * 16 columns: cell, precharge and write driver. The idle sense stage is only its
 * 1.1 fF of bitline load here, which saves a third of the devices of each sample.
@@ -105,7 +106,7 @@ set wr_singlescale
 set wr_vecnames
 * opposite node held
 tran 20p 14n 0 50p
-wrdata write_margin_held.txt v(xcell0.a) v(wph) v(wlen) v(wl)
+wrdata write_margin_held.txt v(xcell0.a) v(wph0) v(wlen) v(wl)
 let supply = @vdd[dc]
 set vddval = "$&supply"
 * opposite node free, through phase two and WL fall

@@ -232,5 +232,6 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - rw simulates rows and columns 1 to 15 without their drawn wiring, so a write in
        every cycle with every position drawn takes 166.8 uW at tt.
      - serious
-     - Not fixed yet (pending).
+     - Access pulses from kit clock gates, WPH gated per group of four rows (wphgate),
+       smaller WPH and WDRV stages.
      - activepower (design note on active power with the drawn views).

@@ -71,6 +71,7 @@ def leakage():
     out.append("\n* timing and decode\n")
     out.append("xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vddd 0 delaylines\n")
     out.append("xpredec0 0 0 pa0 pa1 pa2 pa3 vddp 0 predec\nxpredec1 0 0 pb0 pb1 pb2 pb3 vddp 0 predec\n")
+    out.append("xwph wph pb0 pb1 pb2 pb3 wph0 wph1 wph2 wph3 vddp 0 wphgate\n")
     for r in ROWS:
         out.append(f"xwl{r} pa{r % 4} pb{r // 4} wlen seln{r} wl{r} vddw 0 vdg wldrv\n")
     out.append("xwld vddw vddw wlen seld wld vddw 0 vdg wldrv\n")
@@ -82,12 +83,13 @@ def leakage():
     out += [f"xrcell{i} vddq 0 vr vr vddq 0 bitcell5t\n" for i in range(8)]
 
     out.append("\n* rows 1 to 15\n")
-    out += [f"xsrc{r} seln{r} rph wph slp kick vl1_{r} vl2_{r} vs vdx rgx vdg vddr 0 rgr rowsrc\n" for r in ROWS if r]
+    out += [f"xsrc{r} seln{r} rph wph{r // 4} slp kick vl1_{r} vl2_{r} vs vdx rgx vdg vddr 0 rgr rowsrc\n"
+            for r in ROWS if r]
 
     out.append("\n* slice and columns 1 to 15\n")
     wl = " ".join(f"wl{r}" for r in ROWS)
     vl = " ".join(f"vl1_{r}" for r in ROWS) + " " + " ".join(f"vl2_{r}" for r in ROWS)
-    out.append(f"xslice {wl} {vl} seln0 rph wph slp kick vs vdx rgx vdg prec_n wdrv d sen q0 vdds 0 rgs colslice\n")
+    out.append(f"xslice {wl} {vl} seln0 rph wph0 slp kick vs vdx rgx vdg prec_n wdrv d sen q0 vdds 0 rgs colslice\n")
     out += [_column(f"xcol{c}", "wl{}", "vl1_{}", "vl2_{}", "prec_n", "wdrv", "d", "sen", f"q{c}", "vddx")
             for c in range(1, 16)]
     out.append("\n* checkerboard, high node of each cell\n")
@@ -136,13 +138,14 @@ def entry():
 
     out.append("\n* kick from SLP, RPH and WPH as in the macro\n")
     out.append("xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines\n")
+    out.append("xwph wph vdd 0 0 0 wph0 wph1 wph2 wph3 vdd 0 wphgate\n")
     out.append("\n* shared source switches, standby node and kick, replica cells on VR\n")
     out.append("xsrcref slp kick vr vs vdx rgx vdg vdd 0 rgnd srcref\n")
     out += [f"xrcell{i} vdd 0 vr vr vdd 0 bitcell5t\n" for i in range(8)]
     out.append("xdecap rgnd 0 rgnddecap\n")
 
     out.append("\n* row source drivers\n")
-    out += [f"xsrc{r} seln rph wph slp kick vl1_{r} vl2_{r} vs vdx rgx vdg vdd 0 rgnd rowsrc\n" for r in ROWS]
+    out += [f"xsrc{r} seln rph wph{r // 4} slp kick vl1_{r} vl2_{r} vs vdx rgx vdg vdd 0 rgnd rowsrc\n" for r in ROWS]
     out.append("\n* rows of 16 cells, bitlines precharged and wordlines held low, with the column's wire loads\n")
     for r in ROWS:
         out += [f"xcell{r}_{c} vdd 0 vl1_{r} vl2_{r} vdd 0 bitcell5t\n" for c in range(16)]

@@ -240,7 +240,7 @@ def _edges(cycles):
 def rw():
     vdd = _vdd()
     rows = range(16)
-    names = Q + ["i(vdd)", "i(vrgnd)", "v(xdut.wph)"] + [f"v(xdut.wl{r})" for r in rows] + \
+    names = Q + ["i(vdd)", "i(vrgnd)"] + [f"v(xdut.wph{g})" for g in range(4)] + [f"v(xdut.wl{r})" for r in rows] + \
         [f"v(xdut.vl1_{r})" for r in rows]
     wave = read_wrdata(_folder() / "rw.txt", names)
     t = wave.time
@@ -256,13 +256,13 @@ def rw():
     power = supply_power(t, wave["i(vdd)"], wave["i(vrgnd)"], vdd, edges[first], edges[last] + period)
     _print("power_uw", power * 1e6)
 
-    # lowest VL1 of the written row in write phase one, from WL at 90% (access on) to WPH fall
+    # lowest VL1 of the written row in write phase one, from WL at 90% (access on) to the fall of its group's WPH
     lowest = math.inf
-    phases = pulses(t, wave["v(xdut.wph)"], vdd / 2)
+    phases = [pulses(t, wave[f"v(xdut.wph{g})"], vdd / 2) for g in range(4)]
     for index, cycle in enumerate(cycles):
         if cycle.kind != "write":
             continue
-        inside = [p for p in phases if edges[index] <= p[0] < edges[index] + period]
+        inside = [p for p in phases[cycle.addr // 4] if edges[index] <= p[0] < edges[index] + period]
         if len(inside) != 1:
             raise MeasureError(f"write cycle {index}: {len(inside)} WPH pulses")
         start, stop = inside[0]
@@ -524,10 +524,10 @@ def leakage():
 def write_margin():
     vdd = _vdd()
     folder = _folder()
-    held = read_wrdata(folder / "write_margin_held.txt", ["v(xcell0.a)", "v(wph)", "v(wlen)", "v(wl)"])
+    held = read_wrdata(folder / "write_margin_held.txt", ["v(xcell0.a)", "v(wph0)", "v(wlen)", "v(wl)"])
     t = held.time
     wlen = measure.cross(t, held["v(wlen)"], vdd / 2, "rise", name="wlen")
-    end = measure.cross(t, held["v(wph)"], vdd / 2, "fall", after=wlen, name="wph")
+    end = measure.cross(t, held["v(wph0)"], vdd / 2, "fall", after=wlen, name="wph0")
     level = measure.value_at(t, held["v(xcell0.a)"], end, name="a")
 
     trip_table = read_table(folder / "write_margin_trip.txt", ["v(xcell0.b)"])
@@ -572,10 +572,10 @@ def hold_snm():
 
 def junction():
     vdd = _vdd()
-    wave = read_wrdata(_folder() / "junction.txt", ["i(vsub)", "v(vl1)", "v(vl2)", "v(rph)", "v(wph)"])
+    wave = read_wrdata(_folder() / "junction.txt", ["i(vsub)", "v(vl1)", "v(vl2)", "v(rph)", "v(wph0)"])
     t = wave.time
     worst = 0.0
-    for name, phase in (("read", "v(rph)"), ("write", "v(wph)")):
+    for name, phase in (("read", "v(rph)"), ("write", "v(wph0)")):
         rise, fall = pulses(t, wave[phase], vdd / 2)[0]
         # the second half of the phase, after the source has settled at RGND
         current = measure.average(t, wave["i(vsub)"], (rise + fall) / 2, fall, name="i(vsub)")

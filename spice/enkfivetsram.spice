@@ -8,6 +8,7 @@ xctrl CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 
 xdelay WLREQ RD WR WE SAE SLP WLEN RPH WPH WDRV SEN KICK VDD VSS delaylines
 xpredec0 AR0 AR1 PA0 PA1 PA2 PA3 VDD VSS predec
 xpredec1 AR2 AR3 PB0 PB1 PB2 PB3 VDD VSS predec
+xwph WPH PB0 PB1 PB2 PB3 WPH0 WPH1 WPH2 WPH3 VDD VSS wphgate
 xwl0 PA0 PB0 WLEN SEL_N0 WL0 VDD VSS VDG wldrv
 xwl1 PA1 PB0 WLEN SEL_N1 WL1 VDD VSS VDG wldrv
 xwl2 PA2 PB0 WLEN SEL_N2 WL2 VDD VSS VDG wldrv
@@ -59,24 +60,24 @@ xdcell15 VSS WLD VSS VDG VDG VSS bitcell5t
 xprec PRE_N WR WLD SEL_ND PREC_N VDD VSS prectl
 
 * row source drivers, row 0 sits in the slice
-xsrc1 SEL_N1 RPH WPH SLP KICK VL1_1 VL2_1 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc2 SEL_N2 RPH WPH SLP KICK VL1_2 VL2_2 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc3 SEL_N3 RPH WPH SLP KICK VL1_3 VL2_3 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc4 SEL_N4 RPH WPH SLP KICK VL1_4 VL2_4 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc5 SEL_N5 RPH WPH SLP KICK VL1_5 VL2_5 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc6 SEL_N6 RPH WPH SLP KICK VL1_6 VL2_6 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc7 SEL_N7 RPH WPH SLP KICK VL1_7 VL2_7 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc8 SEL_N8 RPH WPH SLP KICK VL1_8 VL2_8 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc9 SEL_N9 RPH WPH SLP KICK VL1_9 VL2_9 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc10 SEL_N10 RPH WPH SLP KICK VL1_10 VL2_10 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc11 SEL_N11 RPH WPH SLP KICK VL1_11 VL2_11 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc12 SEL_N12 RPH WPH SLP KICK VL1_12 VL2_12 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc13 SEL_N13 RPH WPH SLP KICK VL1_13 VL2_13 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc14 SEL_N14 RPH WPH SLP KICK VL1_14 VL2_14 VS VDX RGX VDG VDD VSS RGND rowsrc
-xsrc15 SEL_N15 RPH WPH SLP KICK VL1_15 VL2_15 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc1 SEL_N1 RPH WPH0 SLP KICK VL1_1 VL2_1 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc2 SEL_N2 RPH WPH0 SLP KICK VL1_2 VL2_2 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc3 SEL_N3 RPH WPH0 SLP KICK VL1_3 VL2_3 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc4 SEL_N4 RPH WPH1 SLP KICK VL1_4 VL2_4 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc5 SEL_N5 RPH WPH1 SLP KICK VL1_5 VL2_5 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc6 SEL_N6 RPH WPH1 SLP KICK VL1_6 VL2_6 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc7 SEL_N7 RPH WPH1 SLP KICK VL1_7 VL2_7 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc8 SEL_N8 RPH WPH2 SLP KICK VL1_8 VL2_8 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc9 SEL_N9 RPH WPH2 SLP KICK VL1_9 VL2_9 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc10 SEL_N10 RPH WPH2 SLP KICK VL1_10 VL2_10 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc11 SEL_N11 RPH WPH2 SLP KICK VL1_11 VL2_11 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc12 SEL_N12 RPH WPH3 SLP KICK VL1_12 VL2_12 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc13 SEL_N13 RPH WPH3 SLP KICK VL1_13 VL2_13 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc14 SEL_N14 RPH WPH3 SLP KICK VL1_14 VL2_14 VS VDX RGX VDG VDD VSS RGND rowsrc
+xsrc15 SEL_N15 RPH WPH3 SLP KICK VL1_15 VL2_15 VS VDX RGX VDG VDD VSS RGND rowsrc
 
 * array
-xslice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 SEL_N0 RPH WPH SLP KICK VS VDX RGX VDG PREC_N WDRV DR0 SEN Q0 VDD VSS RGND colslice
+xslice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 SEL_N0 RPH WPH0 SLP KICK VS VDX RGX VDG PREC_N WDRV DR0 SEN Q0 VDD VSS RGND colslice
 xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR1 SEN Q1 VDD VSS column
 xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR2 SEN Q2 VDD VSS column
 xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VL1_0 VL1_1 VL1_2 VL1_3 VL1_4 VL1_5 VL1_6 VL1_7 VL1_8 VL1_9 VL1_10 VL1_11 VL1_12 VL1_13 VL1_14 VL1_15 VL2_0 VL2_1 VL2_2 VL2_3 VL2_4 VL2_5 VL2_6 VL2_7 VL2_8 VL2_9 VL2_10 VL2_11 VL2_12 VL2_13 VL2_14 VL2_15 PREC_N WDRV DR3 SEN Q3 VDD VSS column

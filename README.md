@@ -11,8 +11,10 @@ enkfivetsram is a 16-word by 16-bit retention SRAM macro for IHP SG13G2, built f
                               |            |          |        +----------+
                          +---------+       |          |        |delaylines| WLEN RPH WPH WDRV SEN KICK
                          | predec x2|      |          |        +----------+
-                         +---------+       |          |             |
-                              |            |          |             |
+                         +---------+       |          |             | WPH
+                              |  PB0..3    |          |        +---------+
+                              +----------------------------->  | wphgate | WPH0..3 to rowsrc, 4 rows each
+                              |            |          |        +---------+
    +--------+  SEL_N  +-------+   WL  +-------------------------------------+
    | rowsrc |<--------| wldrv |------>|  16 x 16 bitcell5t                   |
    |  x16   |==VL1,VL2=========+=====>|  (column 0 and row 0 driver: colslice)|
@@ -26,7 +28,7 @@ enkfivetsram is a 16-word by 16-bit retention SRAM macro for IHP SG13G2, built f
 
 ## Blocks
 
-Leaf cells are xschem schematics and the assemblies are SPICE. Besides the blocks of the plan, srcref holds what all rows share: the RGND switch, the write header, the gated rail VDG, the shared standby node VS with its clamp and bias, and the kick. prectl holds the precharge until a replica wordline has fallen. The standby clamp is a row of diode-connected PMOS rather than the plan's NMOS threshold (design note on the shared standby node).
+Leaf cells are xschem schematics and the assemblies are SPICE. Besides the blocks of the plan, srcref holds what all rows share: the RGND switch, the write header, the gated rail VDG, the shared standby node VS with its clamp and bias, and the kick. prectl holds the precharge until a replica wordline has fallen. wphgate passes WPH only to the group of four rows that holds the addressed row, so a write charges the WPH inputs of 4 row drivers instead of 16. The standby clamp is a row of diode-connected PMOS rather than the plan's NMOS threshold (design note on the shared standby node).
 
 | Cell | Ports | Count |
 |---|---|---|
@@ -37,6 +39,7 @@ Leaf cells are xschem schematics and the assemblies are SPICE. Besides the block
 | srcref | SLP KICK VR VS VDX RGX VDG VDD VSS RGND | 1 |
 | prectl | PRE_N WR WLD SELD PREC_N VDD VSS | 1 |
 | predec | A0 A1 P0 P1 P2 P3 VDD VSS | 2 |
+| wphgate | WPH PB0 PB1 PB2 PB3 WPH0 WPH1 WPH2 WPH3 VDD VSS | 1, WPHk to rows 4k to 4k+3 |
 | wldrv | PA PB WLEN SEL_N WL VDD VSS VDG | 16, and 1 for the replica wordline |
 | delaylines | WLREQ RD WR WE SAE SLP WLEN RPH WPH WDRV SEN KICK VDD VSS | 1 |
 | rgnddecap | RGND VSS | 1 |
@@ -45,7 +48,7 @@ Leaf cells are xschem schematics and the assemblies are SPICE. Besides the block
 | enkfivetsram | CLK RST_N CEN WEN SLEEP A0..3 D0..15 Q0..15 VDD VSS RGND | top |
 | sram_ctrl | CLK RST_N CEN WEN SLEEP A0..3 D0..15 PRE_N WLREQ RD WR WE SAE SLP AR0..3 DR0..15 VDD VSS | 1 |
 
-In the macro, delaylines gates the controller's SAE with WLEN into SEN for the sense latches, and its WDRV drives the WE input of every colio, so that the bitlines stay precharged through write phase one. The columns' PRE_N is prectl's PREC_N.
+The controller's read and write pulses are CLK through two kit clock gates (sg13g2_slgcp_1) enabled by the sampled request, and the write gate also clocks the write data register DR. In the macro, delaylines gates the controller's SAE with WLEN into SEN for the sense latches, and its WDRV drives the WE input of every colio, so that the bitlines stay precharged through write phase one. The columns' PRE_N is prectl's PREC_N.
 
 The column slice (column 0 with the row 0 source driver) is drawn by `layout/colslice.tcl` in Magic (`make layout`), and every macro bench simulates its extracted netlist. signoff/colslice.toml checks its DRC, LVS and read access on its own (design note on the slice layout).
 
@@ -58,8 +61,8 @@ Figures of the CI run of commit d679a82 (`.ci/run` on a clean clone with an empt
 | Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
 | Retention, checkerboard and inverse over 1 us of standby (retention.errors) | 0 bits | 0 | all five corners | retention |
 | Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 116.2 uW | tt | rw |
-| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 166.8 uW, not met (pending) | tt | activepower, CI run of commit 036e898 |
-| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 137.3 uW | tt | activepower, CI run of commit 036e898 |
+| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 148.0 uW | tt | activepower, signoff sim at tt |
+| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower, signoff sim at tt |
 | Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
 | VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.65 mV | ff_hot | access |
 | VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.53 mV | ff_hot | access |
@@ -101,7 +104,7 @@ Both make a Python environment in build/venv first. `make r4` runs the cell leak
 
 | Folder | Holds |
 |---|---|
-| xschem | leaf cells: bitcell5t, colio, sense, rowsrc, srcref, prectl, predec, wldrv, delaylines, rgnddecap |
+| xschem | leaf cells: bitcell5t, colio, sense, rowsrc, srcref, prectl, predec, wphgate, wldrv, delaylines, rgnddecap |
 | layout | Magic script of the column slice |
 | spice | assemblies: column, colslice, enkfivetsram |
 | rtl | sram_ctrl and its synthesis script |

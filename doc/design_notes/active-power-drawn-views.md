@@ -44,15 +44,17 @@ A scratch copy of the activepower run folder put each group of blocks on a suppl
 
 The controller alone (a scratch deck with the same stimulus and kit buffers, kit cells extracted, 5 fF on each output) takes 66.8 uW writing and 27.4 uW reading. The 16 write data flops and their clock gate take 41.0 uW of the write figure, 23.7 uW of it with D held still, so the rest is the data itself.
 
-## Attempts
+## Fix
 
-| Attempt | Writing | Reading | Run |
+Three changes take the write figure under the limit without touching a drawn leaf.
+
+| Change | Writing | Reading | Run |
 |---|---|---|---|
-| Read and write pulses from clock gates (sg13g2_slgcp_1 on CLK, enabled by the read or write request, the write one shared with the data register) in place of the four toggle flops and their XORs | 157.5 uW | 129.2 uW | activepower, signoff sim at tt in a worktree of commit 036e898 with only the controller changed, 0 errors; its new and3_1 and nor4_1 ran as kit schematics |
-| The same, with the WPH and WDRV stages and the taper stage before each at half width (WPH 4.5/1.6 um, WDRV 3.6/1.3 um) | 154.7 uW | 129.2 uW | activepower, signoff sim at tt in the same worktree, 0 errors |
+| None (as failed) | 166.8 uW | 137.3 uW | activepower, CI run of commit 036e898 |
+| Read and write pulses from kit clock gates (sg13g2_slgcp_1 on CLK, enabled by the read or write request and RST_N) in place of the four toggle flops and their XORs; the write gate also clocks DR | 157.5 uW | 129.2 uW | activepower, signoff sim at tt, controller alone changed |
+| The same, with the WDRV stage and its taper at half width (3.6/1.3 um) and the WPH stage at half width | 154.7 uW | 129.2 uW | activepower, signoff sim at tt |
+| The same, with WPH gated per group of four rows by the predecoded PB lines (wphgate), and the WPH stage of the delay lines cut to one 1.2/0.5 um inverter that drives only the four group gates | 148.0 uW | 129.3 uW | activepower, signoff sim at tt, 0 errors |
 
-Neither attempt is built into the macro yet. The clock gates move the access pulses by up to 0.2 ns and the smaller stages slow the WPH and WDRV edges, so every macro bench must first run at every corner, and with RST_N in the enables the reset test must show the pulses at rest.
+The clock gates remove about 9 uW of flop clocking from every access. The group gates cut the switched WPH load from 16 row driver inputs with their drawn wiring and 30 fF of wire along the rows to 4 inputs and an 8 fF group wire, plus the gate inputs and 10 fF of wire to them. The WPH path keeps four stages from the chain tap to the row (NAND2 and inverter in the delay lines, NAND2 and inverter in wphgate), as many as the NAND2 and three-inverter taper had. RPH still drives all 16 rows from one stage, because the read figure meets the limit and RPH sets the start of the read assist.
 
-## Open
-
-The write run is 16.8 uW over and pending (activepower:spec:write_power). Besides the controller, the WPH and WDRV stages drive 16 rows and 16 columns from one driver each, and take 27.5 uW of a write between them.
+The clock gates start the access pulses up to 0.2 ns earlier than the toggle flops did (activepower at tt), and both gates are held off while RST_N is low.
