@@ -27,7 +27,7 @@ The step bound took away the long steps, but standby at ss_cold and powerup at f
 
 ## Fix
 
-- Every macro bench bounds its step to 200 ps: access, standby and powerup in the tran line, rw to 100 ps since (section on the 100 ps bound below); retention with a timing grid (benches/stim/retention_grid.spice, corners every 0.5 ns, driving only its own resistor) from reset to 60 ns after the entry and from the exit on, so that the clock-stopped hold still takes steps of up to 10 ns.
+- Every macro bench bounds its step to 200 ps: access, standby and powerup in the tran line, rw and standby to 100 ps since (sections on the 100 ps bound below); retention with a timing grid (benches/stim/retention_grid.spice, corners every 0.5 ns, driving only its own resistor) from reset to 60 ns after the entry and from the exit on, so that the clock-stopped hold still takes steps of up to 10 ns.
 - With the bound, the four scratch copies above ran through their stop times (retention to 45 ns, standby to 130 ns, powerup to 100 ns, access at ss_cold to 70 ns). Iterations per time point fell from about 20 to 3, so the bound costs no CPU time: the retention case took 1019 iterations to 45 ns against 3448 to its stop at 32 ns.
 - benches/bias_ic.spice starts the bias stack of srcref near its level in the uic decks (rw, access).
 - powerup no longer overrides the method with trap, and its pin drivers ramp with VDD, so no pin sits above the macro's supply in the ramp.
@@ -76,6 +76,10 @@ rw stopped at ff_hot at 271.8 ns with the 200 ps bound in the CI run of commit 4
 | ngspice elapsed (s), up to twelve runs at once on 8 cores | 1,368 | 1,378 | 1,345 | 1,366 | 1,295 |
 
 The trial circuit with the same bound ran through at all five as well. rw at tt took 9,130 time points and 1,291 s with the 200 ps bound (signoff sim under the same load). rw now bounds its step to 100 ps, and the CI run of commit d679a82 ran it at all five corners with 0 errors, the same figures as these copies. Like the bounds before it, this is a setting under which these trajectories run through, not a cure of the stack's charge: the same bound in powerup ran one corner through and stopped four (scratch copies with the trial circuit).
+
+## The 100 ps bound in standby
+
+With the access pulses from clock gates and WPH gated per group of rows, standby stopped at ss_cold at 33.3 ns, in write phase one of its first write, with the 200 ps bound (signoff sim). A scratch copy of that run folder with a 100 ps bound, and nothing else changed, ran to the end with 0 errors, entry 2.63% and exit read 7.83 ns. standby now bounds its step to 100 ps like rw.
 
 ## Earlier trials
 
