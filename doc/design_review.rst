@@ -235,3 +235,9 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - Access pulses from kit clock gates, WPH gated per group of four rows (wphgate),
        smaller WPH and WDRV stages.
      - activepower (design note on active power with the drawn views).
+   * - D15
+     - A register on the same CLK edge can change D before the write clock gate has
+       clocked DR.
+     - serious
+     - The README gives the hold time of D, and a hold delay on D is needed.
+     - dhold prints ``hold_ns`` (design note on the hold time of D).

@@ -116,6 +116,8 @@ ENTRY_SLP_NS = 1.0
 # per cell, as the column carries them
 VL1_WIRE_FF = 1.38
 VL2_WIRE_FF = 2.12
+# bitline wire of the column
+BL_WIRE_FF = 17.3
 ENTRY_STOP_NS = 26.0
 
 
@@ -170,6 +172,72 @@ def entry():
     return "".join(out)
 
 
+# D hold: CLK edges, and each D bit's release after the second and third edge
+DHOLD_EDGES_NS = (10.0, 30.0, 50.0)
+DHOLD_STEP_PS = 50.0
+DHOLD_FIRST_PS = (-100.0, -75.0)
+DHOLD_SAMPLE_NS = 8.0
+
+
+def dhold_offsets_ps(cycle):
+    """Release of each D bit after the CLK edge of hold cycle 0 or 1, in ps."""
+    return [DHOLD_FIRST_PS[cycle] + DHOLD_STEP_PS * bit for bit in range(16)]
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v}" for t, v in points) + ")"
+
+
+def _edge(points, at_ns, old, new):
+    points += [(at_ns - 0.05, old), (at_ns + 0.05, new)]
+
+
+def dhold():
+    out = ["dhold: least hold time of D after the rising edge of CLK, each D bit released at its own delay in two writes\n",
+           GENERATED,
+           ".include supplies.spice\n",
+           ".include pins.spice\n\n"]
+
+    # CLK and reset
+    first, second, third = DHOLD_EDGES_NS
+    clk = [(0.0, 0)]
+    for edge in DHOLD_EDGES_NS:
+        _edge(clk, edge, 0, "{vdd}")
+        _edge(clk, edge + 10.0, "{vdd}", 0)
+    rst_n = [(0.0, 0)]
+    _edge(rst_n, 5.0, 0, "{vdd}")
+    out.append("* a write in every cycle: D is 0 at the first edge, 1 at the second and 0 at the third,\n"
+               "* and each bit takes its next value at its own delay after the second and third edge\n")
+    out.append(f"vclk clk_src 0 {_pwl(clk)}\nxdrv_clk clk_src clk vdrv 0 pindrv\n")
+    out.append(f"vrst_n rst_n_src 0 {_pwl(rst_n)}\nxdrv_rst_n rst_n_src rst_n vdrv 0 pindrv\n")
+    for pin in ["cen", "wen", "sleep", "a0", "a1", "a2", "a3"]:
+        out.append(f"v{pin} {pin}_src 0 0\nxdrv_{pin} {pin}_src {pin} vdrv 0 pindrv\n")
+    for bit, (late0, late1) in enumerate(zip(dhold_offsets_ps(0), dhold_offsets_ps(1))):
+        d = [(0.0, 0)]
+        _edge(d, first + 10.0, 0, "{vdd}")
+        _edge(d, second + late0 / 1000, "{vdd}", 0)
+        _edge(d, third + late1 / 1000, 0, "{vdd}")
+        out.append(f"vd{bit} d{bit}_src 0 {_pwl(d)}\nxdrv_d{bit} d{bit}_src d{bit} vdrv 0 pindrv\n")
+
+    # controller and its next stages as in the macro
+    dr = " ".join(f"dr{i}" for i in range(16))
+    d = " ".join(f"d{i}" for i in range(16))
+    out.append("\n* controller, loaded by its next stages as in the macro\n")
+    out.append(f"xctrl clk rst_n cen wen sleep a0 a1 a2 a3 {d} pre_n wlreq rd wr we sae slp ar0 ar1 ar2 ar3 {dr} vdd 0 sram_ctrl\n")
+    out.append("xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines\n")
+    out.append("xpredec0 ar0 ar1 pa0 pa1 pa2 pa3 vdd 0 predec\nxpredec1 ar2 ar3 pb0 pb1 pb2 pb3 vdd 0 predec\n")
+    out.append("xprec pre_n wr 0 vdd prec_n vdd 0 prectl\n")
+    for i in range(16):
+        out.append(f"xio{i} bl{i} prec_n wdrv dr{i} vdd 0 colio\nxcbl{i} bl{i} 0 cparasitic C={BL_WIRE_FF:g}f\n")
+
+    probes = "v(clk) " + " ".join(f"v(d{i})" for i in range(16)) + " " + " ".join(f"v(dr{i})" for i in range(16))
+    out.append("\n.control\nset wr_singlescale\nset wr_vecnames\n"
+               f"tran 5p {third + DHOLD_SAMPLE_NS + 2:g}n 0 20p\n"
+               f"wrdata dhold.txt {probes}\n"
+               "rusage all\n.endc\n.end\n")
+    return "".join(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("benches"))
@@ -177,6 +245,7 @@ def main():
     (args.out / "clampref.spice").write_text(clampref())
     (args.out / "leakage.sp").write_text(leakage())
     (args.out / "entry.sp").write_text(entry())
+    (args.out / "dhold.sp").write_text(dhold())
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, stimulus
+from . import decks, measure, stimulus
 from .margins import butterfly_snm, trip_point
 from .waves import MeasureError, finite, read_table, read_wrdata
 
@@ -594,11 +594,49 @@ def slice_read():
     _print("access_ns", _ns(max(times)))
 
 
+def hold_time(releases, held):
+    """Least release delay of D after CLK from which every bit held its old value.
+
+    releases are the measured delays of each bit and cycle, held whether DR kept the
+    value from before the edge. The grid must show a miss below a run of holds.
+    """
+    if len(releases) != len(held) or not releases:
+        raise MeasureError(f"{len(releases)} release times against {len(held)} results")
+    pairs = sorted(zip(releases, held))
+    if not pairs[-1][1]:
+        raise MeasureError(f"D released {pairs[-1][0] * 1e12:.0f} ps after CLK still missed, the grid is too short")
+    misses = [release for release, ok in pairs if not ok]
+    if not misses:
+        raise MeasureError(f"D released {pairs[0][0] * 1e12:.0f} ps after CLK still held, the grid starts too late")
+    return min(release for release, ok in pairs if release > max(misses))
+
+
+def dhold():
+    vdd = _vdd()
+    names = ["v(clk)"] + [f"v(d{i})" for i in range(16)] + [f"v(dr{i})" for i in range(16)]
+    wave = read_wrdata(_folder() / "dhold.txt", names)
+    t = wave.time
+    releases = []
+    held = []
+    for cycle, (edge, before) in enumerate(zip(decks.DHOLD_EDGES_NS[1:], (1, 0))):
+        start = edge * 1e-9 - 1e-9
+        clk = measure.cross(t, wave["v(clk)"], vdd / 2, "rise", after=start, name="clk")
+        sample = clk + decks.DHOLD_SAMPLE_NS * 1e-9
+        for bit in range(16):
+            d = wave[f"v(d{bit})"]
+            release = measure.cross(t, d, vdd / 2, "fall" if before else "rise", after=start,
+                                    name=f"d{bit}") - clk
+            q = measure.value_at(t, wave[f"v(dr{bit})"], sample, name=f"dr{bit}")
+            releases.append(release)
+            held.append(q > 0.8 * vdd if before else q < 0.2 * vdd)
+    _print("hold_ns", _ns(hold_time(releases, held)))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"rw": rw, "activepower": activepower, "retention": retention, "access": access, "standby": standby, "powerup": powerup,
                "leakage": leakage, "write_margin": write_margin, "read_snm": read_snm, "hold_snm": hold_snm,
-               "junction": junction, "slice_read": slice_read, "entry": entry}
+               "junction": junction, "slice_read": slice_read, "entry": entry, "dhold": dhold}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m enkfive.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2

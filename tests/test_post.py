@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from enkfive import post, stimulus
+from enkfive import decks, post, stimulus
 from enkfive.waves import MeasureError, Waveform
 
 VDD = 1.2
@@ -441,3 +441,65 @@ def test_activepower_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
     assert post.main(["activepower"]) == 1
     (tmp_path / "activepower.txt").write_text("time v(q0) i(vdd)\n0 1.2 x\n")
     assert post.main(["activepower"]) == 1
+
+
+# D hold time
+
+PS = 1e-12
+GRID = [(-100 + 25 * k) * PS for k in range(32)]
+
+
+def test_hold_time_takes_the_first_hold_above_the_last_miss():
+    assert post.hold_time(GRID, [r > 300 * PS for r in GRID]) == pytest.approx(325 * PS)
+    assert post.hold_time(GRID, [r > 0 for r in GRID]) == pytest.approx(25 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_time_ignores_order_and_holds_below_a_miss(order):
+    held = [r > 200 * PS or r == 50 * PS for r in GRID]
+    assert post.hold_time(GRID[::order], held[::order]) == pytest.approx(225 * PS)
+
+
+def test_hold_time_fails_on_a_short_grid_or_bad_input():
+    for held in ([True] * 32, [r < 600 * PS for r in GRID]):
+        with pytest.raises(MeasureError):
+            post.hold_time(GRID, held)
+    with pytest.raises(MeasureError):
+        post.hold_time(GRID, [True] * 31)
+    with pytest.raises(MeasureError):
+        post.hold_time([], [])
+
+
+def dhold_wave(t, hold_ps):
+    """CLK edges of the bench, each D bit released at its delay, DR holding where it came late enough."""
+    signals = {"v(clk)": sum(step(t, e * 1e-9, True) - step(t, (e + 10) * 1e-9, True) for e in decks.DHOLD_EDGES_NS)}
+    registers = {}
+    for bit in range(16):
+        late = [decks.dhold_offsets_ps(c)[bit] * PS for c in (0, 1)]
+        second, third = (e * 1e-9 for e in decks.DHOLD_EDGES_NS[1:])
+        signals[f"v(d{bit})"] = step(t, 20e-9, True) - step(t, second + late[0], True) + step(t, third + late[1], True)
+        # DR takes D 0.3 ns after each edge, the new value where D left before hold_ps
+        second_word = 1 if late[0] > hold_ps * PS else 0
+        third_word = 0 if late[1] > hold_ps * PS else 1
+        registers[f"v(dr{bit})"] = second_word * step(t, second + 0.3e-9, True) + \
+            (third_word - second_word) * step(t, third + 0.3e-9, True)
+    return signals | registers
+
+
+def test_dhold_prints_the_hold_time(tmp_path, monkeypatch, capsys):
+    t = np.linspace(0, 60e-9, 60001)
+    write_entry(tmp_path / "dhold.txt", t, dhold_wave(t, 260))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["dhold"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # first grid point above 260 ps
+    assert float(figures["hold_ns"]) == pytest.approx(0.275, abs=0.002)
+
+
+def test_dhold_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["dhold"]) == 1
+    (tmp_path / "dhold.txt").write_text("time v(clk) v(d0)\n0 0 x\n")
+    assert post.main(["dhold"]) == 1

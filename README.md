@@ -26,6 +26,25 @@ enkfivetsram is a 16-word by 16-bit retention SRAM macro for IHP SG13G2, built f
                                                         +-------+
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | clock, an access starts at the rising edge |
+| RST_N | in | reset, low active, asynchronous |
+| CEN | in | chip enable, low active |
+| WEN | in | low for a write, high for a read |
+| SLEEP | in | standby while high |
+| A0..3 | in | word address |
+| D0..15 | in | write data |
+| Q0..15 | out | read data, held between reads |
+| VDD, VSS | supply | 1.2 V and ground |
+| RGND | supply | -0.2 V assist rail, through 50 ohm and decoupled on the macro |
+
+A, CEN, WEN and SLEEP are sampled on CLK itself. D is sampled by the write data register on the write clock gate's output, which rises after CLK, so D must be held for 0.47 ns after the rising edge of CLK at ss_cold (0.38 ns at sf_cold and fs_hot, 0.29 ns at tt and 0.20 ns at ff_hot; d_hold row of the dhold bench, signoff sim at each corner, controller's kit cells as schematics, 25 ps steps). A register that drives D from the same clock edge therefore needs a hold delay on D.
+
+Q is the sense stage's output with no buffer (two series 0.15 um PMOS pull it up). The access figures below are for one 1/0.5 um inverter input on each Q, so a larger load slows access and needs a buffer.
+
 ## Blocks
 
 Leaf cells are xschem schematics and the assemblies are SPICE. Besides the blocks of the plan, srcref holds what all rows share: the RGND switch, the write header, the gated rail VDG, the shared standby node VS with its clamp and bias, and the kick. prectl holds the precharge until a replica wordline has fallen. wphgate passes WPH only to the group of four rows that holds the addressed row, so a write charges the WPH inputs of 4 row drivers instead of 16. The standby clamp is a row of diode-connected PMOS rather than the plan's NMOS threshold (design note on the shared standby node).
@@ -63,24 +82,24 @@ Figures of the CI run of commit d679a82 (`.ci/run` on a clean clone with an empt
 | Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 116.2 uW | tt | rw |
 | Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 148.0 uW | tt | activepower, signoff sim at tt |
 | Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower, signoff sim at tt |
-| Read access, WLEN to Q, last crossing, rows 0 and 15 (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
+| Read access, WLEN to Q, last crossing, rows 0 and 15, Q loaded by one 1/0.5 um inverter input (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
 | VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.65 mV | ff_hot | access |
 | VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.53 mV | ff_hot | access |
 | Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | all five corners | access |
 | Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 109.4 mV | ss_cold | write_margin |
 | Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 122.2 mV | ff_hot | read_snm |
 | Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 353.0 mV | tt | hold_snm |
-| Standby current per bit (leakage.leak_pa_per_bit) | 400 pA | 385.9 pA | ff_hot | leakage |
+| Standby current per bit, the column slice with its row driver and a sixteenth of srcref, over 16 bits (leakage.leak_pa_per_bit) | 400 pA | 385.9 pA | ff_hot | leakage |
 | Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3547 pA, 2555 pA of it the controller and 379 pA the delay lines | ff_hot | leakage |
-| Standby entry, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 3.14% | sf_cold | standby |
-| Standby exit, first correct read (standby.exit_read_ns) | 10 ns | 7.85 ns | ss_cold | standby |
+| Standby entry once VR has settled after power-up, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 3.14% | sf_cold | standby |
+| Standby exit, first correct read, Q loaded by one 1/0.5 um inverter input (standby.exit_read_ns) | 10 ns | 7.85 ns | ss_cold | standby |
 | VL2 at WL rise in the exit read (standby.vl2_exit_wl_mv) | 30 mV | 1.39 mV | ff_hot | standby |
 | Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 6.77% | tt | entry |
 | Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.42% | tt | entry |
 | Power-up faults (powerup.faults) | 0 nodes | 0 at tt and ss_cold; the deck stops at the other three corners (pending) | ff_hot, sf_cold, fs_hot | powerup |
-| Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 47.0% at tt, 15.9% at ss_cold, not met (pending) | tt | powerup |
+| Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 47.0% at tt, 15.9% at ss_cold, not met (pending). Every standby entry before VR has settled after power-up misses, not only the first | tt | powerup |
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.215 uA | sf_cold | junction |
-| Slice read access, WL to Q (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
+| Slice read access, WL to Q, Q loaded by one 1/0.5 um inverter input (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 
 The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 38,365 CPU-seconds in that run against the 12,000 allotted (design note on bench CPU time). The NaN stops of powerup are in the design note on the time step at RGND.
 
