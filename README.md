@@ -79,9 +79,9 @@ Figures of the CI run of commit d679a82 (`.ci/run` on a clean clone with an empt
 |---|---|---|---|---|
 | Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
 | Retention, checkerboard and inverse over 1 us of standby (retention.errors) | 0 bits | 0 | all five corners | retention |
-| Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 116.2 uW | tt | rw |
-| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 148.0 uW | tt | activepower, signoff sim at tt |
-| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower, signoff sim at tt |
+| Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 105.8 uW | tt | rw, CI run of commit 87de60a |
+| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 148.4 uW | tt | activepower, CI run of commit 87de60a |
+| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower, CI run of commit 87de60a |
 | Read access, WLEN to Q, last crossing, rows 0 and 15, Q loaded by one 1/0.5 um inverter input (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
 | VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.65 mV | ff_hot | access |
 | VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.53 mV | ff_hot | access |
@@ -98,6 +98,7 @@ Figures of the CI run of commit d679a82 (`.ci/run` on a clean clone with an empt
 | Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.42% | tt | entry |
 | Power-up faults (powerup.faults) | 0 nodes | 0 at tt and ss_cold; the deck stops at the other three corners (pending) | ff_hot, sf_cold, fs_hot | powerup |
 | Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 47.0% at tt, 15.9% at ss_cold, not met (pending). Every standby entry before VR has settled after power-up misses, not only the first | tt | powerup |
+| Least hold time of D after the rising edge of CLK (dhold.hold_ns) | reported | 0.471 ns (0.287 ns at tt) | ss_cold | dhold, signoff sim at each corner on commit 42606c2 |
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.215 uA | sf_cold | junction |
 | Slice read access, WL to Q, Q loaded by one 1/0.5 um inverter input (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 

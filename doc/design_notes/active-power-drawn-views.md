@@ -46,7 +46,7 @@ The controller alone (a scratch deck with the same stimulus and kit buffers, kit
 
 ## Fix
 
-Three changes take the write figure under the limit without touching a drawn leaf.
+Three changes take the write figure under the limit without touching a drawn leaf. The last row is the macro as built.
 
 | Change | Writing | Reading | Run |
 |---|---|---|---|
@@ -54,6 +54,7 @@ Three changes take the write figure under the limit without touching a drawn lea
 | Read and write pulses from kit clock gates (sg13g2_slgcp_1 on CLK, enabled by the read or write request and RST_N) in place of the four toggle flops and their XORs; the write gate also clocks DR | 157.5 uW | 129.2 uW | activepower, signoff sim at tt, controller alone changed |
 | The same, with the WDRV stage and its taper at half width (3.6/1.3 um) and the WPH stage at half width | 154.7 uW | 129.2 uW | activepower, signoff sim at tt |
 | The same, with WPH gated per group of four rows by the predecoded PB lines (wphgate), and the WPH stage of the delay lines cut to one 1.2/0.5 um inverter that drives only the four group gates | 148.0 uW | 129.3 uW | activepower, signoff sim at tt, 0 errors |
+| The same, with a tie PMOS on each group gate's stack node (design note on the floating stack node in the WPH group gates) | 148.4 uW | 129.3 uW | activepower, CI run of commit 87de60a, 0 errors |
 
 The clock gates remove about 9 uW of flop clocking from every access. The group gates cut the switched WPH load from 16 row driver inputs with their drawn wiring and 30 fF of wire along the rows to 4 inputs and an 8 fF group wire, plus the gate inputs and 10 fF of wire to them. The WPH path keeps four stages from the chain tap to the row (NAND2 and inverter in the delay lines, NAND2 and inverter in wphgate), as many as the NAND2 and three-inverter taper had. RPH still drives all 16 rows from one stage, because the read figure meets the limit and RPH sets the start of the read assist.
 
