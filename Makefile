@@ -10,7 +10,7 @@ LEAVES := bitcell5t colio sense rowsrc srcref predec wphgate wldrv delaylines rg
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists ctrl stimulus decks macro test clean r4 layout crossings gmin
+.PHONY: all netlists ctrl stimulus decks macro test clean r4 layout crossings gmin entry-mc
 
 all: netlists ctrl layout
 
@@ -92,3 +92,7 @@ crossings: all | $(PYTHON)
 # By hand, never in CI: standby level and entry at gmin 1e-12 and 1e-15, tt and the cold corners
 gmin: all | $(PYTHON)
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m enkfive.crossings run gmin
+
+# By hand, never in CI: standby entry with mismatch, 40 samples at tt (sweeps/entry_mc.toml)
+entry-mc: all | $(PYTHON)
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run sweeps/entry_mc.toml

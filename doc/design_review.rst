@@ -193,8 +193,8 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - Each row clamps on its own diodes while the kick aims at one replica.
      - serious
      - One shared node is both the clamp and the kick's target (D3).
-     - entry, 40 samples at tt (own row ``standby_entry_mc``): 6.77% at mean + 3 sigma,
-       CI run of commit 47a95b6 (6.73% by signoff sim at commit 6e1455c).
+     - entry, 40 samples at tt (own row ``standby_entry_mc``, ``make entry-mc`` outside CI):
+       5.85% at mean + 3 sigma on the circuits of commit 87de60a.
    * - D9
      - Thin oxide holds 1.52 V for the whole of standby.
      - serious

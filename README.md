@@ -94,7 +94,7 @@ Figures of the CI run of commit d679a82 (`.ci/run` on a clean clone with an empt
 | Standby entry once VR has settled after power-up, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 3.14% | sf_cold | standby |
 | Standby exit, first correct read, Q loaded by one 1/0.5 um inverter input (standby.exit_read_ns) | 10 ns | 7.85 ns | ss_cold | standby |
 | VL2 at WL rise in the exit read (standby.vl2_exit_wl_mv) | 30 mV | 1.39 mV | ff_hot | standby |
-| Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 6.77% | tt | entry |
+| Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 5.85% | tt | entry, `make entry-mc` on the circuits of commit 87de60a, outside CI |
 | Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.42% | tt | entry |
 | Power-up faults (powerup.faults) | 0 nodes | 0 at tt and ss_cold; the deck stops at the other three corners (pending) | ff_hot, sf_cold, fs_hot | powerup |
 | Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 47.0% at tt, 15.9% at ss_cold, not met (pending). Every standby entry before VR has settled after power-up misses, not only the first | tt | powerup |
@@ -106,7 +106,7 @@ The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colsl
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, on the PATH. It runs every bench of `signoff/enkfivetsram.toml` at the specification's corners and holds each figure to the locked limits. signoff/activepower.toml runs the macro at tt with the drawn column and row source driver in every position and the controller's kit cells from their extracted layouts, and holds its active power to the same 150 uW (design note on active power with the drawn views). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs `signoff`, the sign-off tool of this workplace, on the PATH. It runs every bench of `signoff/enkfivetsram.toml` at the specification's corners and holds each figure to the locked limits. signoff/activepower.toml runs the macro at tt with the drawn column and row source driver in every position and the controller's kit cells from their extracted layouts, and holds its active power to the same 150 uW (design note on active power with the drawn views). The standby entry with mismatch (40 samples at tt, sweeps/entry_mc.toml) is a sweep beyond CI's CPU budget and runs by `make entry-mc`, its result recorded below (design note on bench CPU time). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ## Set-up
 
@@ -118,7 +118,7 @@ and this passes the tests of the measurement code:
 
     make test
 
-Both make a Python environment in build/venv first. `make r4` runs the cell leakage sweep at ff_hot, `make crossings` the crossing corners and `make gmin` the standby level at low gmin (by hand, never in CI), and `bash .ci/run` is the whole CI.
+Both make a Python environment in build/venv first. `make r4` runs the cell leakage sweep at ff_hot, `make crossings` the crossing corners and `make gmin` the standby level at low gmin, and `make entry-mc` the standby entry with mismatch, 40 samples at tt (by hand, never in CI), and `bash .ci/run` is the whole CI.
 
 ## Layout of the repository
 

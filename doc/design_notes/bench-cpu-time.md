@@ -134,3 +134,38 @@ The activepower bench (signoff/activepower.toml, tt only) took 1,278 CPU-seconds
 | colslice: slice_read | 5 | 700 | 77 |
 | activepower | 1 | (none set) | 1,358 |
 | Total, without the planted faults | | 12,000 | 40,890 |
+
+## CI run of commit 87de60a: stopped at 120 minutes
+
+CI stopped `.ci/run` on commit 87de60a at its 120-minute limit. The configurations ran one after another: activepower's single run took 27.5 minutes on one core (1,651 s of spec in CI's own log) while the other cores stood idle, then colslice, and enkfivetsram had not ended. Our own `.ci/run` of that commit (clean clone, empty HOME, 8 cores) was ended unfinished at the end of a session, after about 97 minutes of enkfivetsram. ngspice's time per run, summed per bench from its run logs:
+
+| Bench | Runs finished | CPU-s | Start and end in the run (minutes) |
+|---|---|---|---|
+| rw | 5 | 9,407 | 0 to 35 |
+| retention | 5 | 12,562 | 0 to 74 |
+| access | 5 | 2,412 | 31 to 47 |
+| write_margin | 200 | 6,711 | 40 to 65 |
+| read_snm | 200 | 3,385 | 64 to 75 |
+| leakage, junction | 6 | 311 | 75 to 78 |
+| standby | 4 of 5 | 4,196 | 75 to 92, tt unfinished |
+| powerup | 5 (2 stops) | 2,096 | 76 to 91 |
+| hold_snm | 40 | 218 | 85 to 89 |
+| dhold | 5 | 636 | 89 to 94 |
+| entry | 7 of 41 | 1,234 | 91 to the end |
+| activepower | 1 | 1,563 | |
+
+signoff runs the benches in the order in which the specification rows first name them, so standby, powerup and entry come last. With the unfinished runs counted at their usual cost, enkfivetsram alone needs about 47,700 CPU-seconds, about 103 minutes on 8 cores, and activepower's 27.5 minutes came on top.
+
+Cuts made after it:
+
+| Cut | Effect |
+|---|---|
+| the 40-sample standby entry with mismatch (row standby_entry_mc) runs by `make entry-mc` (sweeps/entry_mc.toml) and no longer in CI; the nominal entry run (entry_typical, the row of the kick fault) stays | 5,900 to 6,900 CPU-seconds (134 to 174 s a sample, by the load beside it): 88% of each sample is its two operating points, which need gmin stepping |
+| `.ci/run` starts the three configurations at once and prints each one's log, in order, when all have ended | activepower's run overlaps enkfivetsram's instead of coming before it |
+| retention starts the macro with uic (cells at their .ic states, srcref's bias stack, VR and VS at the DC levels of the standby array solved first in the same run), instead of the macro's operating point | about 2,600 CPU-seconds over the five corners: the operating points had cost 1,011 s at tt, 441 at ss_cold, 424 at ff_hot, 786 at sf_cold and 432 at fs_hot (both parts), and the DC solution of the standby array costs about 100 s a corner; 0 errors at all five corners (signoff sim, 1,885 to 2,381 s a corner with up to thirteen simulations on 8 cores) |
+
+The macro's operating point cost 790 s of retention's first part at tt and 220 s of its second in the CI run of commit 87de60a, against 955 s and 942 s for the transients. The standby array's DC solution costs about 100 s. It gives VR within 0.1 mV (ss_cold) to 2 mV (fs_hot) of the macro's operating point, and the stack nodes within 1 mV at ss_cold; at ff_hot the macro's active operating point has VS at 55 mV and the stack up to 140 mV lower, where the standby DC level is 332 mV (scratch runs of standby's two parts on run folders of that CI run). So retention's rows now start their hold at the clamp level at every corner, which is at least as hard on the cells as the entry from the active point.
+
+One more trial was not kept: the entry bench's two operating points with six fixed gmin steps and then source stepping (`.options noopiter gminsteps=6`) took 74 s against 121 s for dynamic gmin stepping on one sample, but in a 40-sample run at tt sample 3 came out at 3.23% against 1.38% with dynamic gmin stepping, another operating point, and took 346 s; the other samples matched within 0.01%.
+
+The specification's own rows need all but about 6,700 CPU-seconds of enkfivetsram's runs, at every corner they name. Of the project's rows, the entry sweep was the one large cost, and a sweep beyond the CI budget runs as a make target with its result recorded (README results, design review D8). With these cuts, the runs of that CI run come to about 42,100 CPU-seconds for enkfivetsram, about 94 minutes on 8 cores with activepower beside it, still 3.5 times the 12,000 (pending ci_cpu).

@@ -29,7 +29,7 @@ The step bound took away the long steps, but standby at ss_cold and powerup at f
 
 - Every macro bench bounds its step to 200 ps: access, standby and powerup in the tran line, rw and standby to 100 ps since (sections on the 100 ps bound below); retention with a timing grid (benches/stim/retention_grid.spice, corners every 0.5 ns, driving only its own resistor) from reset to 60 ns after the entry and from the exit on, so that the clock-stopped hold still takes steps of up to 10 ns.
 - With the bound, the four scratch copies above ran through their stop times (retention to 45 ns, standby to 130 ns, powerup to 100 ns, access at ss_cold to 70 ns). Iterations per time point fell from about 20 to 3, so the bound costs no CPU time: the retention case took 1019 iterations to 45 ns against 3448 to its stop at 32 ns.
-- benches/bias_ic.spice starts the bias stack of srcref near its level in the uic decks (rw, access).
+- benches/bias_ic.spice starts the bias stack of srcref near its level in the uic decks rw and access; retention starts it at the DC levels of the standby array, solved first in the same run (benches/bias_dc.spice; design note on bench CPU time).
 - powerup no longer overrides the method with trap, and its pin drivers ramp with VDD, so no pin sits above the macro's supply in the ramp.
 
 ## The stack caps, tried and taken out
