@@ -73,36 +73,36 @@ The column slice (column 0 with the row 0 source driver) is drawn by `layout/col
 
 ## Results
 
-Figures of the CI run of commit d679a82 (`.ci/run` on a clean clone with an empty HOME; `signoff run signoff/enkfivetsram.toml`, schematic with the extracted column slice, five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
+Figures of the CI run of commit 96db750 (`.ci/run` on a clean clone with an empty HOME; `signoff run` on each configuration, enkfivetsram as the schematic with the extracted column slice at five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
 | Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
 | Retention, checkerboard and inverse over 1 us of standby (retention.errors) | 0 bits | 0 | all five corners | retention |
-| Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 105.8 uW | tt | rw, CI run of commit 87de60a |
-| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 148.4 uW | tt | activepower, CI run of commit 87de60a |
-| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower, CI run of commit 87de60a |
-| Read access, WLEN to Q, last crossing, rows 0 and 15, Q loaded by one 1/0.5 um inverter input (access.access_ns) | 4 ns | 2.374 ns (1.395 ns at ff_hot) | fs_hot | access |
-| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -29.65 mV | ff_hot | access |
-| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.53 mV | ff_hot | access |
+| Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 105.8 uW | tt | rw |
+| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 148.4 uW | tt | activepower |
+| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower |
+| Read access, WLEN to Q, last crossing, rows 0 and 15, Q loaded by one 1/0.5 um inverter input (access.access_ns) | 4 ns | 2.374 ns (1.391 ns at ff_hot) | fs_hot | access |
+| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -31.12 mV | ff_hot | access |
+| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.48 mV | ff_hot | access |
 | Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | all five corners | access |
-| Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 109.4 mV | ss_cold | write_margin |
-| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 122.2 mV | ff_hot | read_snm |
+| Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 107.4 mV | ss_cold | write_margin |
+| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 132.8 mV | ff_hot | read_snm |
 | Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 353.0 mV | tt | hold_snm |
 | Standby current per bit, the column slice with its row driver and a sixteenth of srcref, over 16 bits (leakage.leak_pa_per_bit) | 400 pA | 385.9 pA | ff_hot | leakage |
-| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3547 pA, 2555 pA of it the controller and 379 pA the delay lines | ff_hot | leakage |
-| Standby entry once VR has settled after power-up, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 3.14% | sf_cold | standby |
-| Standby exit, first correct read, Q loaded by one 1/0.5 um inverter input (standby.exit_read_ns) | 10 ns | 7.85 ns | ss_cold | standby |
-| VL2 at WL rise in the exit read (standby.vl2_exit_wl_mv) | 30 mV | 1.39 mV | ff_hot | standby |
+| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3172.6 pA, 2194 pA of it the controller and 312 pA the delay lines | ff_hot | leakage |
+| Standby entry once VR has settled after power-up, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 7.26% (3.21% at sf_cold, at most 2.63% at the other three) | tt | standby |
+| Standby exit, first correct read, Q loaded by one 1/0.5 um inverter input (standby.exit_read_ns) | 10 ns | 7.83 ns | ss_cold | standby |
+| VL2 at WL rise in the exit read (standby.vl2_exit_wl_mv) | 30 mV | 1.44 mV | ff_hot | standby |
 | Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 5.85% | tt | entry, `make entry-mc` on the circuits of commit 87de60a, outside CI |
-| Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.42% | tt | entry |
-| Power-up faults (powerup.faults) | 0 nodes | 0 at tt and ss_cold; the deck stops at the other three corners (pending) | ff_hot, sf_cold, fs_hot | powerup |
-| Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 47.0% at tt, 15.9% at ss_cold, not met (pending). Every standby entry before VR has settled after power-up misses, not only the first | tt | powerup |
-| Least hold time of D after the rising edge of CLK (dhold.hold_ns) | reported | 0.471 ns (0.287 ns at tt) | ss_cold | dhold, signoff sim at each corner on commit 42606c2 |
-| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.215 uA | sf_cold | junction |
+| Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.33% | tt | entry |
+| Power-up faults (powerup.faults) | 0 nodes | 0 at tt, ss_cold and fs_hot; the deck stops at ff_hot and sf_cold (pending) | ff_hot, sf_cold | powerup |
+| Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 46.9% at tt, 34.4% at fs_hot, 16.1% at ss_cold, not met (pending). Every standby entry before VR has settled after power-up misses, not only the first | tt | powerup |
+| Least hold time of D after the rising edge of CLK (dhold.hold_ns) | reported | 0.471 ns (0.287 ns at tt) | ss_cold | dhold |
+| Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.743 uA | ss_cold | junction |
 | Slice read access, WL to Q, Q loaded by one 1/0.5 um inverter input (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 
-The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 38,365 CPU-seconds in that run against the 12,000 allotted (design note on bench CPU time). The NaN stops of powerup are in the design note on the time step at RGND.
+The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 46,360 CPU-seconds in that run against the 12,000 allotted, and the whole of `.ci/run` 105.8 minutes on 8 cores (design note on bench CPU time). The NaN stops of powerup are in the design note on the time step at RGND.
 
 ## Sign-off
 

@@ -168,4 +168,27 @@ The macro's operating point cost 790 s of retention's first part at tt and 220 s
 
 One more trial was not kept: the entry bench's two operating points with six fixed gmin steps and then source stepping (`.options noopiter gminsteps=6`) took 74 s against 121 s for dynamic gmin stepping on one sample, but in a 40-sample run at tt sample 3 came out at 3.23% against 1.38% with dynamic gmin stepping, another operating point, and took 346 s; the other samples matched within 0.01%.
 
-The specification's own rows need all but about 6,700 CPU-seconds of enkfivetsram's runs, at every corner they name. Of the project's rows, the entry sweep was the one large cost, and a sweep beyond the CI budget runs as a make target with its result recorded (README results, design review D8). With these cuts, the runs of that CI run come to about 42,100 CPU-seconds for enkfivetsram, about 94 minutes on 8 cores with activepower beside it, still 3.5 times the 12,000 (pending ci_cpu).
+The specification's own rows need all but about 7,700 CPU-seconds of enkfivetsram's runs (the entry sweep, dhold and hold_snm), at every corner they name. Of the project's rows, the entry sweep was the one large cost, and a sweep beyond the CI budget runs as a make target with its result recorded (README results, design review D8). With these cuts, the runs of that CI run came to about 42,100 CPU-seconds for enkfivetsram. The CI run below took 44,254 for enkfivetsram, as nine simulations shared the 8 cores while activepower ran.
+
+## CI run of commit 96db750
+
+`.ci/run` on a clean clone with an empty HOME ran 105.8 minutes on 8 cores (user time 760 minutes), with the three configurations at once: SIGNOFF PASS for activepower and colslice, SIGNOFF OPEN for enkfivetsram. ngspice's time per run, summed per bench from the run logs, and each bench's start and end after enkfivetsram's first run:
+
+| Bench | Runs | CPU-s | Start and end (minutes) | Stops |
+|---|---|---|---|---|
+| rw | 5 | 10,726 | 0 to 37 | 0 |
+| retention | 5 | 11,345 | 0 to 70 | 0 |
+| access | 5 | 2,723 | 36 to 49 | 0 |
+| write_margin | 200 | 7,011 | 41 to 67 | 0 |
+| read_snm | 200 | 3,394 | 67 to 76 | 0 |
+| leakage, junction | 6 | 319 | 76 to 80 | 0 |
+| standby | 5 | 5,583 | 76 to 93 | 0 |
+| powerup | 5 | 2,272 | 77 to 94 | 2 (ff_hot, sf_cold) |
+| hold_snm | 40 | 194 | 87 to 91 | 0 |
+| dhold | 5 | 557 | 91 to 95 | 0 |
+| entry (entry_typical) | 1 | 129 | 93 to 95 | 0 |
+| activepower | 1 | 2,020 | beside enkfivetsram | 0 |
+| colslice: slice_read | 5 | 86 | beside enkfivetsram | 0 |
+| Total, without the planted faults | | 46,360 | | |
+
+The last run to end was standby at tt: its operating point took 4,078 iterations and about 900 s of its 1,773 s (signoff sim), where the other corners' took about 250 s. The run ends about 14 minutes under CI's 120, on a machine like this one; the 12,000 stay unmet (pending ci_cpu).
