@@ -174,21 +174,23 @@ The specification's own rows need all but about 7,700 CPU-seconds of enkfivetsra
 
 `.ci/run` on a clean clone with an empty HOME ran 105.8 minutes on 8 cores (user time 760 minutes), with the three configurations at once: SIGNOFF PASS for activepower and colslice, SIGNOFF OPEN for enkfivetsram. ngspice's time per run, summed per bench from the run logs, and each bench's start and end after enkfivetsram's first run:
 
-| Bench | Runs | CPU-s | Start and end (minutes) | Stops |
-|---|---|---|---|---|
-| rw | 5 | 10,726 | 0 to 37 | 0 |
-| retention | 5 | 11,345 | 0 to 70 | 0 |
-| access | 5 | 2,723 | 36 to 49 | 0 |
-| write_margin | 200 | 7,011 | 41 to 67 | 0 |
-| read_snm | 200 | 3,394 | 67 to 76 | 0 |
-| leakage, junction | 6 | 319 | 76 to 80 | 0 |
-| standby | 5 | 5,583 | 76 to 93 | 0 |
-| powerup | 5 | 2,272 | 77 to 94 | 2 (ff_hot, sf_cold) |
-| hold_snm | 40 | 194 | 87 to 91 | 0 |
-| dhold | 5 | 557 | 91 to 95 | 0 |
-| entry (entry_typical) | 1 | 129 | 93 to 95 | 0 |
-| activepower | 1 | 2,020 | beside enkfivetsram | 0 |
-| colslice: slice_read | 5 | 86 | beside enkfivetsram | 0 |
-| Total, without the planted faults | | 46,360 | | |
+| Bench | Runs | Allotment (CPU-s) | CI of 96db750 (CPU-s) | Start and end (minutes) | Stops |
+|---|---|---|---|---|---|
+| rw | 5 | 1,300 | 10,726 | 0 to 37 | 0 |
+| retention | 5 | 1,300 | 11,345 | 0 to 70 | 0 |
+| access | 5 | 1,300 | 2,723 | 36 to 49 | 0 |
+| write_margin | 200 | 900 | 7,011 | 41 to 67 | 0 |
+| read_snm | 200 | 900 | 3,394 | 67 to 76 | 0 |
+| leakage, junction | 6 | 300 | 319 | 76 to 80 | 0 |
+| standby | 5 | 1,300 | 5,583 | 76 to 93 | 0 |
+| powerup | 5 | 1,300 | 2,272 | 77 to 94 | 2 (ff_hot, sf_cold) |
+| hold_snm | 40 | 900 | 194 | 87 to 91 | 0 |
+| dhold | 5 | (none set) | 557 | 91 to 95 | 0 |
+| entry (entry_typical) | 1 | (none set) | 129 | 93 to 95 | 0 |
+| activepower | 1 | (none set) | 2,020 | beside enkfivetsram | 0 |
+| colslice: slice_read | 5 | 700 | 86 | beside enkfivetsram | 0 |
+| planted faults |  | 600 | 147 s of the two faults checks, rebuilds included, not in the total | after the spec runs |  |
+| model, controller bench and flow |  | 1,000 | not built |  |  |
+| Total, without the planted faults | | 12,000 | 46,360 | | |
 
-The last run to end was standby at tt: its operating point took 4,078 iterations and about 900 s of its 1,773 s (signoff sim), where the other corners' took about 250 s. The run ends about 14 minutes under CI's 120, on a machine like this one; the 12,000 stay unmet (pending ci_cpu).
+The last run to end was standby at tt: its operating point took 4,078 iterations and about 900 s of its 1,773 s (signoff sim), where the other corners' took about 250 s. That operating point puts VR at 365.6 mV against a DC level of 336.2 mV, and the entry at tt is 7.26% (under 3.3% at the other corners); why the operating point lands there was not looked into. The run ends about 14 minutes under CI's 120, on a machine like this one. The sum is 3.9 times the 12,000, which stays unmet (pending ci_cpu).
