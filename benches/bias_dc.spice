@@ -1,5 +1,6 @@
 * srcref at the standby array's DC solution, for runs with uic: the bias stack carries
-* nanoamperes and settles over microseconds, so it starts where the reference part found it
+* nanoamperes and settles over microseconds, so it starts where the reference part found it.
+* VR and VS leave their .ic in the first step, as srcref's other nodes start at 0 V
 .param dcnb1=0 dcnb2=0 dcnb3=0 dcnb4=0 dcnb5=0 dcnb6=0 dcnb7=0 dcnb8=0 dcnb9=0 dcnb10=0 dcnb11=0
 .param dcnb=0 dcvr=0 dcvs=0
 .ic v(xdut.xsrcref.nb1)={dcnb1} v(xdut.xsrcref.nb2)={dcnb2} v(xdut.xsrcref.nb3)={dcnb3}

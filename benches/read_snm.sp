@@ -6,25 +6,25 @@ vdrv vdrv 0 {vdd}
 vrgnd rgnd_src 0 {rgnd}
 rrgnd rgnd_src rgnd 50
 .include pins.spice
-vwlreq wlreq_src 0 {vdd}
-vrd rd_src 0 0
-vwr wr_src 0 0
-vwe we_src 0 0
-vsae sae_src 0 0
 vslp slp_src 0 0
 vpre pre_n_src 0 0
 vd d_src 0 0
-xdrv_wlreq wlreq_src wlreq vdrv 0 pindrv
-xdrv_wr wr_src wr vdrv 0 pindrv
-xdrv_we we_src we vdrv 0 pindrv
-xdrv_rd rd_src rd vdrv 0 pindrv
-xdrv_sae sae_src sae vdrv 0 pindrv
 xdrv_slp slp_src slp vdrv 0 pindrv
 xdrv_pre_n pre_n_src pre_n vdrv 0 pindrv
 xdrv_d d_src d vdrv 0 pindrv
 
-* timing, decode and the row's source driver, as in the macro
-xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines
+* decode and the row's source driver, as in the macro. In DC the delay lines' outputs sit at
+* the rails of phase two, so pin drivers set them: the delay lines would add 204 devices to each sample
+vwlen wlen_src 0 {vdd}
+vrph rph_src 0 0
+vwph wph_src 0 0
+vwdrv wdrv_src 0 0
+vkick kick_src 0 0
+xdrv_wlen wlen_src wlen vdrv 0 pindrv
+xdrv_rph rph_src rph vdrv 0 pindrv
+xdrv_wph wph_src wph vdrv 0 pindrv
+xdrv_wdrv wdrv_src wdrv vdrv 0 pindrv
+xdrv_kick kick_src kick vdrv 0 pindrv
 xwph wph vdd 0 0 0 wph0 wph1 wph2 wph3 vdd 0 wphgate
 xwl vdd vdd wlen seln wl vdd 0 vdg wldrv
 xsrcref slp kick vr vs vdx rgx vdg vdd 0 rgnd srcref

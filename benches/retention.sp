@@ -41,11 +41,13 @@ alterparam dcvs = $text
 foreach part 1 2
   alterparam part=$part
   reset
-* uic skips the macro's operating point: cells at their .ic states, srcref at the reference
-* part's DC levels, reset held until 5 ns (an operating point of the macro costs 200 to 800
-* CPU-seconds of gmin stepping). The grid bounds the step near 200 ps from reset to a settled
-* entry and from the exit on, where a longer step can leave NaN that no shorter step clears
-* (design note on the RGND stop). The hold between, with the clock stopped, takes up to 10 ns.
+* uic skips the macro's operating point (200 to 800 CPU-seconds of gmin stepping): cells at
+* their .ic states, srcref's bias stack at the reference part's DC levels, reset held until
+* 5 ns. VR does not keep its .ic: it jumps in the first step, and the rows hold 70 to 120 mV
+* above the DC clamp at tt (design note on bench CPU time). The grid bounds the step near
+* 200 ps from reset to a settled entry and from the exit on, where a longer step can leave
+* NaN that no shorter step clears (design note on the RGND stop). The hold between, with the
+* clock stopped, takes up to 10 ns.
   tran 20p 1372n 0 10n uic
   let index = $part - 1
   set name = "$&index"

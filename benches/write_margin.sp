@@ -88,36 +88,38 @@ xcsense14 bl14 0 cparasitic c=1.1f
 xcell15 bl15 wl vl1 vl2 vdd 0 bitcell5t
 xio15 bl15 pre_n wdrv d vdd 0 colio
 xcsense15 bl15 0 cparasitic c=1.1f
+* held column: a 17th cell whose opposite node is held, beside 16 free cells in the same run
+xcellh blh wl vl1 vl2 vdd 0 bitcell5t
+xioh blh pre_n wdrv d vdd 0 colio
+xcsenseh blh 0 cparasitic c=1.1f
 
-* cell 0 under test: B held at 1 in the first run, A forced for the trip point
+* held cell: B held at 1 through the write, then A forced for the trip point
 vhold hold 0 {vdd}
-rhold xcell0.b hold 1
+rhold xcellh.b hold 1
 vforce force 0 0
-rforce xcell0.a force 1e12
+rforce xcellh.a force 1e12
 rvl2 vl2 rgnd 1e12
 
 * every cell starts at 0
-.ic v(xcell0.b)={vdd} v(xcell1.b)={vdd} v(xcell2.b)={vdd} v(xcell3.b)={vdd} v(xcell4.b)={vdd} v(xcell5.b)={vdd} v(xcell6.b)={vdd} v(xcell7.b)={vdd}
+.ic v(xcellh.b)={vdd} v(xcell0.b)={vdd} v(xcell1.b)={vdd} v(xcell2.b)={vdd} v(xcell3.b)={vdd} v(xcell4.b)={vdd} v(xcell5.b)={vdd} v(xcell6.b)={vdd} v(xcell7.b)={vdd}
 .ic v(xcell8.b)={vdd} v(xcell9.b)={vdd} v(xcell10.b)={vdd} v(xcell11.b)={vdd} v(xcell12.b)={vdd} v(xcell13.b)={vdd} v(xcell14.b)={vdd} v(xcell15.b)={vdd}
 .ic v(xrcell0.a)={vdd} v(xrcell1.b)={vdd} v(xrcell2.a)={vdd} v(xrcell3.b)={vdd} v(xrcell4.a)={vdd} v(xrcell5.b)={vdd} v(xrcell6.a)={vdd} v(xrcell7.b)={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-* opposite node held
-tran 20p 14n 0 50p
-wrdata write_margin_held.txt v(xcell0.a) v(wph0) v(wlen) v(wl)
+* held cell and free cells, through phase two and WL fall
+tran 20p 16n 0 50p
+wrdata write_margin_held.txt v(xcellh.a) v(wph0) v(wlen) v(wl)
+wrdata write_margin_free.txt v(xcell0.a) v(xcell0.b) v(xcell1.a) v(xcell1.b) v(xcell2.a) v(xcell2.b) v(xcell3.a) v(xcell3.b) v(xcell4.a) v(xcell4.b) v(xcell5.a) v(xcell5.b) v(xcell6.a) v(xcell6.b) v(xcell7.a) v(xcell7.b) v(xcell8.a) v(xcell8.b) v(xcell9.a) v(xcell9.b) v(xcell10.a) v(xcell10.b) v(xcell11.a) v(xcell11.b) v(xcell12.a) v(xcell12.b) v(xcell13.a) v(xcell13.b) v(xcell14.a) v(xcell14.b) v(xcell15.a) v(xcell15.b)
 let supply = @vdd[dc]
 set vddval = "$&supply"
-* opposite node free, through phase two and WL fall
-alter rhold resistance=1e12
-tran 20p 16n 0 50p
-wrdata write_margin_free.txt v(xcell0.a) v(xcell0.b) v(xcell1.a) v(xcell1.b) v(xcell2.a) v(xcell2.b) v(xcell3.a) v(xcell3.b) v(xcell4.a) v(xcell4.b) v(xcell5.a) v(xcell5.b) v(xcell6.a) v(xcell6.b) v(xcell7.a) v(xcell7.b) v(xcell8.a) v(xcell8.b) v(xcell9.a) v(xcell9.b) v(xcell10.a) v(xcell10.b) v(xcell11.a) v(xcell11.b) v(xcell12.a) v(xcell12.b) v(xcell13.a) v(xcell13.b) v(xcell14.a) v(xcell14.b) v(xcell15.a) v(xcell15.b)
 * trip point of the opposite inverter, VL2 at RGND
+alter rhold resistance=1e12
 alter rforce resistance=1
 alter rvl2 resistance=1
 dc vforce 0 $vddval 0.01
-wrdata write_margin_trip.txt v(xcell0.b)
+wrdata write_margin_trip.txt v(xcellh.b)
 rusage time
 .endc
 .end

@@ -524,14 +524,14 @@ def leakage():
 def write_margin():
     vdd = _vdd()
     folder = _folder()
-    held = read_wrdata(folder / "write_margin_held.txt", ["v(xcell0.a)", "v(wph0)", "v(wlen)", "v(wl)"])
+    held = read_wrdata(folder / "write_margin_held.txt", ["v(xcellh.a)", "v(wph0)", "v(wlen)", "v(wl)"])
     t = held.time
     wlen = measure.cross(t, held["v(wlen)"], vdd / 2, "rise", name="wlen")
     end = measure.cross(t, held["v(wph0)"], vdd / 2, "fall", after=wlen, name="wph0")
-    level = measure.value_at(t, held["v(xcell0.a)"], end, name="a")
+    level = measure.value_at(t, held["v(xcellh.a)"], end, name="a")
 
-    trip_table = read_table(folder / "write_margin_trip.txt", ["v(xcell0.b)"])
-    trip = trip_point(trip_table.sweep, trip_table["v(xcell0.b)"])
+    trip_table = read_table(folder / "write_margin_trip.txt", ["v(xcellh.b)"])
+    trip = trip_point(trip_table.sweep, trip_table["v(xcellh.b)"])
     _print("t_w1_ns", _ns(end - wlen))
     _print("a_end_mv", 1e3 * level)
     _print("trip_mv", 1e3 * trip)

@@ -164,7 +164,7 @@ Cuts made after it:
 | `.ci/run` starts the three configurations at once and prints each one's log, in order, when all have ended | activepower's run overlaps enkfivetsram's instead of coming before it |
 | retention starts the macro with uic (cells at their .ic states, srcref's bias stack, VR and VS at the DC levels of the standby array solved first in the same run), instead of the macro's operating point | about 2,600 CPU-seconds over the five corners: the operating points had cost 1,011 s at tt, 441 at ss_cold, 424 at ff_hot, 786 at sf_cold and 432 at fs_hot (both parts), and the DC solution of the standby array costs about 100 s a corner; 0 errors at all five corners (signoff sim, 1,885 to 2,381 s a corner with up to thirteen simulations on 8 cores) |
 
-The macro's operating point cost 790 s of retention's first part at tt and 220 s of its second in the CI run of commit 87de60a, against 955 s and 942 s for the transients. The standby array's DC solution costs about 100 s. It gives VR within 0.1 mV (ss_cold) to 2 mV (fs_hot) of the macro's operating point, and the stack nodes within 1 mV at ss_cold; at ff_hot the macro's active operating point has VS at 55 mV and the stack up to 140 mV lower, where the standby DC level is 332 mV (scratch runs of standby's two parts on run folders of that CI run). So retention's rows now start their hold at the clamp level at every corner, which is at least as hard on the cells as the entry from the active point.
+The macro's operating point cost 790 s of retention's first part at tt and 220 s of its second in the CI run of commit 87de60a, against 955 s and 942 s for the transients. The standby array's DC solution costs about 100 s. It gives VR within 0.1 mV (ss_cold) to 2 mV (fs_hot) of the macro's operating point, and the stack nodes within 1 mV at ss_cold; at ff_hot the macro's active operating point has VS at 55 mV and the stack up to 140 mV lower, where the standby DC level is 332 mV (scratch runs of standby's two parts on run folders of that CI run). The start from uic does not keep VR there: srcref's other nodes start at 0 V, so VR jumps to 734 mV in the first step and stands at 476 mV at the entry, and VS and the rows hold from 456 mV down to 406 mV over the 1 us, against a DC level of 336 mV (retention's first part at tt to 1,100 ns, scratch copy of a signoff sim run folder of commit 0b5cc0c; the other corners were not run). So retention's rows hold 70 to 120 mV above the DC clamp at tt, as after a standby entry before VR has settled after power-up (pending standby_entry_after_ramp), with less voltage across the cells than at the DC level.
 
 One more trial was not kept: the entry bench's two operating points with six fixed gmin steps and then source stepping (`.options noopiter gminsteps=6`) took 74 s against 121 s for dynamic gmin stepping on one sample, but in a 40-sample run at tt sample 3 came out at 3.23% against 1.38% with dynamic gmin stepping, another operating point, and took 346 s; the other samples matched within 0.01%.
 
@@ -194,3 +194,16 @@ The specification's own rows need all but about 7,700 CPU-seconds of enkfivetsra
 | Total, without the planted faults | | 12,000 | 46,360 | | |
 
 The last run to end was standby at tt: its operating point took 4,078 iterations and about 900 s of its 1,773 s (signoff sim), where the other corners' took about 250 s. That operating point puts VR at 365.6 mV against a DC level of 336.2 mV, and the entry at tt is 7.26% (under 3.3% at the other corners); why the operating point lands there was not looked into. The run ends about 14 minutes under CI's 120, on a machine like this one. The sum is 3.9 times the 12,000, which stays unmet (pending ci_cpu).
+
+## Cuts after the CI run of commit 96db750
+
+Each sample of the margin benches spent most of its time in operating points: every one goes through gmin stepping (about 700 Newton iterations), as no direct solution of the delay lines and srcref converges, and write_margin took three (its held transient, its free transient and the trip sweep).
+
+| Cut | Effect (signoff sim at tt, 40 samples, while other simulations ran) |
+|---|---|
+| write_margin: the held cell is a 17th column of the row (cell, colio and sense load) beside the 16 free cells, so one transient gives the held level and the 16 flip checks; the trip sweep forces that held cell | ngspice time 1,787 s against 2,534 s, user time 1,093 s against 1,710 s |
+| read_snm: pin drivers set the DC levels of the delay lines' outputs (WLEN high, RPH, WPH, WDRV and KICK low), 204 fewer devices in each sample | ngspice time 1,282 s against 1,574 s; one sample alone 11.5 CPU-seconds against 25.6; nominal tt SNM 239.871 mV with either deck |
+
+Mismatch is drawn device by device in netlist order, so both changes give other samples than before: write-1 margin 93.7 mV at ss_cold (3 sigma below the mean of 40), read SNM 132.7 mV at ff_hot, 0 flip failures at all five corners (signoff sim of each bench at the five corners). The row now carries 17 cells, one more than in the macro, which loads VL1, VL2 and WL by a sixteenth more.
+
+A trial not kept: standby started from uic with srcref's bias stack, VR and VS at the DC levels of the standby array, as retention does, to skip the macro's operating point (900 s at tt). VR jumped to 734 mV in the first step and stood at 476 mV at the first entry, so the entry missed at 35.9% at tt against 7.26% from the operating point; the deck also saw a third KICK pulse in the first nanosecond. The operating point stays.
