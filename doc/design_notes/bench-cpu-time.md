@@ -206,4 +206,4 @@ Each sample of the margin benches spent most of its time in operating points: ev
 
 Mismatch is drawn device by device in netlist order, so both changes give other samples than before: write-1 margin 93.7 mV at ss_cold (3 sigma below the mean of 40), read SNM 132.7 mV at ff_hot, 0 flip failures at all five corners (signoff sim of each bench at the five corners). The row now carries 17 cells, one more than in the macro, which loads VL1, VL2 and WL by a sixteenth more.
 
-A trial not kept: standby started from uic with srcref's bias stack, VR and VS at the DC levels of the standby array, as retention does, to skip the macro's operating point (900 s at tt). VR jumped to 734 mV in the first step and stood at 476 mV at the first entry, so the entry missed at 35.9% at tt against 7.26% from the operating point; the deck also saw a third KICK pulse in the first nanosecond. The operating point stays.
+A trial not kept: standby started from uic with srcref's bias stack, VR and VS at the DC levels of the standby array, as retention does, to skip the macro's operating point (900 s at tt). VR jumped to 734 mV in the first step and stood at 476 mV at the first entry, so the entry missed at 35.9% at tt against 7.26% from the operating point; the deck also saw a third KICK pulse in the first nanosecond. Holding the same nodes at those levels through the operating point instead (the same .ic lines without uic) made dynamic and true gmin stepping, source stepping and the transient operating point all fail at tt (scratch copy). The operating point stays as it was.
