@@ -182,8 +182,8 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - serious
      - Allotment and CI figures in the design note on bench CPU time.
      - Not met: 31,781 CPU-seconds in the CI run of commit ce1dcbc, 32,528 in that of
-       commit 7479c7b, 38,365 in that of commit d679a82 and 46,360 in that of commit
-       96db750, 105.8 minutes on 8 cores (pending ``ci_cpu``).
+       commit 7479c7b, 38,365 in that of commit d679a82, 46,360 in that of commit 96db750
+       and 51,597 in that of commit 2d243ff, 116.6 minutes on 8 cores (pending ``ci_cpu``).
    * - D7
      - The leaf schematics show no circuit.
      - minor

@@ -73,12 +73,12 @@ The column slice (column 0 with the row 0 source driver) is drawn by `layout/col
 
 ## Results
 
-Figures of the CI run of commit 96db750 (`.ci/run` on a clean clone with an empty HOME; `signoff run` on each configuration, enkfivetsram as the schematic with the extracted column slice at five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
+Figures of the CI run of commit 2d243ff (`.ci/run` on a clean clone with an empty HOME; `signoff run` on each configuration, enkfivetsram as the schematic with the extracted column slice at five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
 | Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
-| Retention, checkerboard and inverse over 1 us of standby (retention.errors) | 0 bits | 0 | all five corners | retention |
+| Retention, checkerboard and inverse over 1 us of standby, the rows 70 to 120 mV above the DC clamp at tt after the start from uic (retention.errors) | 0 bits | 0 | all five corners | retention |
 | Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 105.8 uW | tt | rw |
 | Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 148.4 uW | tt | activepower |
 | Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower |
@@ -86,8 +86,8 @@ Figures of the CI run of commit 96db750 (`.ci/run` on a clean clone with an empt
 | VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -31.12 mV | ff_hot | access |
 | VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.48 mV | ff_hot | access |
 | Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | all five corners | access |
-| Write-1 margin, mean - 3 sigma of 40 (write_margin.margin_mv) | 50 mV | 107.4 mV | ss_cold | write_margin |
-| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 132.8 mV | ff_hot | read_snm |
+| Write-1 margin, mean - 3 sigma of 40, the held cell a 17th column of the row (write_margin.margin_mv) | 50 mV | 93.7 mV | ss_cold | write_margin |
+| Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 132.7 mV | ff_hot | read_snm |
 | Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 353.0 mV | tt | hold_snm |
 | Standby current per bit, the column slice with its row driver and a sixteenth of srcref, over 16 bits (leakage.leak_pa_per_bit) | 400 pA | 385.9 pA | ff_hot | leakage |
 | Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3172.6 pA, 2194 pA of it the controller and 312 pA the delay lines | ff_hot | leakage |
@@ -102,7 +102,7 @@ Figures of the CI run of commit 96db750 (`.ci/run` on a clean clone with an empt
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.743 uA | ss_cold | junction |
 | Slice read access, WL to Q, Q loaded by one 1/0.5 um inverter input (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 
-The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 46,360 CPU-seconds in that run against the 12,000 allotted, and the whole of `.ci/run` 105.8 minutes on 8 cores (design note on bench CPU time). The NaN stops of powerup are in the design note on the time step at RGND.
+The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 51,597 CPU-seconds in that run against the 12,000 allotted, and the whole of `.ci/run` 116.6 minutes on 8 cores (design note on bench CPU time). The NaN stops of powerup are in the design note on the time step at RGND.
 
 ## Sign-off
 

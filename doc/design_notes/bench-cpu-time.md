@@ -207,3 +207,26 @@ Each sample of the margin benches spent most of its time in operating points: ev
 Mismatch is drawn device by device in netlist order, so both changes give other samples than before: write-1 margin 93.7 mV at ss_cold (3 sigma below the mean of 40), read SNM 132.7 mV at ff_hot, 0 flip failures at all five corners (signoff sim of each bench at the five corners). The row now carries 17 cells, one more than in the macro, which loads VL1, VL2 and WL by a sixteenth more.
 
 A trial not kept: standby started from uic with srcref's bias stack, VR and VS at the DC levels of the standby array, as retention does, to skip the macro's operating point (900 s at tt). VR jumped to 734 mV in the first step and stood at 476 mV at the first entry, so the entry missed at 35.9% at tt against 7.26% from the operating point; the deck also saw a third KICK pulse in the first nanosecond. Holding the same nodes at those levels through the operating point instead (the same .ic lines without uic) made dynamic and true gmin stepping, source stepping and the transient operating point all fail at tt (scratch copy). The operating point stays as it was.
+
+## CI run of commit 2d243ff
+
+`.ci/run` on a clean clone with an empty HOME ran 116.6 minutes on 8 cores (user time 825 minutes), with the three configurations at once: SIGNOFF PASS for activepower and colslice, SIGNOFF OPEN for enkfivetsram. Three scratch operating points of standby ran beside it for about 13 minutes. ngspice's time per run, summed per bench from the run logs:
+
+| Bench | Runs | Allotment (CPU-s) | CI of 96db750 (CPU-s) | CI of 2d243ff (CPU-s) |
+|---|---|---|---|---|
+| rw | 5 | 1,300 | 10,726 | 13,113 |
+| retention | 5 | 1,300 | 11,345 | 14,077 |
+| access | 5 | 1,300 | 2,723 | 3,081 |
+| write_margin | 200 | 900 | 7,011 | 5,428 |
+| read_snm | 200 | 900 | 3,394 | 3,513 |
+| leakage, junction | 6 | 300 | 319 | 213 |
+| standby | 5 | 1,300 | 5,583 | 5,843 |
+| powerup | 5 | 1,300 | 2,272 | 2,464 |
+| hold_snm | 40 | 900 | 194 | 206 |
+| dhold | 5 | (none set) | 557 | 822 |
+| entry (entry_typical) | 1 | (none set) | 129 | 203 |
+| activepower | 1 | (none set) | 2,020 | 2,479 |
+| colslice: slice_read | 5 | 700 | 86 | 155 |
+| Total, without the planted faults | | 12,000 | 46,360 | 51,597 |
+
+rw and retention ran the same decks in both runs and took 22% and 24% longer in this one, so the machine ran slower; against rw in the same run, write_margin fell from 65% to 41% of it and read_snm from 32% to 27%. The standby runs started 84 minutes after the first run and the one at tt ended 29 minutes later, the last of the run: its operating point again went through dynamic and true gmin stepping and source stepping, which all failed, before ngspice's transient operating point converged. The sum stays 4.3 times the 12,000 (pending ci_cpu).
