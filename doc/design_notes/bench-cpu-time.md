@@ -229,4 +229,4 @@ A trial not kept: standby started from uic with srcref's bias stack, VR and VS a
 | colslice: slice_read | 5 | 700 | 86 | 155 |
 | Total, without the planted faults | | 12,000 | 46,360 | 51,597 |
 
-rw and retention ran the same decks in both runs and took 22% and 24% longer in this one, so the machine ran slower; against rw in the same run, write_margin fell from 65% to 41% of it and read_snm from 32% to 27%. The standby runs started 84 minutes after the first run and the one at tt ended 29 minutes later, the last of the run: its operating point again went through dynamic and true gmin stepping and source stepping, which all failed, before ngspice's transient operating point converged. The sum stays 4.3 times the 12,000 (pending ci_cpu).
+rw and retention ran the same decks in both runs and took 22% and 24% longer in this one, so the machine ran slower; against rw in the same run, write_margin fell from 65% to 41% of it and read_snm from 32% to 27%. The standby runs started 84 minutes after the first run and the one at tt ended 29 minutes later, the last of the run: its operating point again went through dynamic and true gmin stepping and source stepping, which all failed, before ngspice's transient operating point converged. Going straight to that fallback (`.option gminsteps=0 srcsteps=0` in scratch copies of the tt, ss_cold and ff_hot run folders) was no cheaper: the macro's transient operating point ran 14 minutes at each corner without ending and was stopped, and the option also reached the standby array's part, whose operating point then failed. The sum stays 4.3 times the 12,000 (pending ci_cpu).
