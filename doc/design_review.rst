@@ -106,8 +106,9 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - The write-1 margin taken with the opposite node held gives no time for the cell to
        flip, so a weak sample that just passes can fall back to 0 when VL1 and VL2 return.
      - serious
-     - The same 40 samples also write with the opposite node free, through phase two and
-       WL fall, and count the cells that do not end at 1.
+     - In each of the 40 samples, 16 cells of the row write with the opposite node free,
+       through phase two and WL fall, beside a 17th cell whose opposite node is held, and
+       the cells that do not end at 1 are counted.
      - write_margin prints ``flip_failures`` (own row ``write1_flip``).
    * - C2
      - A replica standby row settles as slowly as the row it corrects, so an entry soon after
@@ -160,7 +161,9 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - The retention bench holds 1 us, while the cold corners drift for far longer.
      - serious
      - The hold margin is taken at the DC standby level.
-     - hold_snm, 40 samples at every corner (own row ``standby_hold_snm``).
+     - hold_snm, 40 samples at every corner (own row ``standby_hold_snm``). retention
+       itself holds 70 to 120 mV above the DC clamp at tt after its uic start (design note
+       on bench CPU time).
    * - D5
      - A legal sequence stops the simulator with a time step too small at RGND.
      - serious
