@@ -226,11 +226,23 @@ def rw_cycles():
     return cycles
 
 
+def activepower_write_order():
+    """The read order with each complementary pair odd row first, so the row parity alternates."""
+    pairs = zip(RW_READ_ORDER[0::2], RW_READ_ORDER[1::2])
+    return [addr for pair in pairs for addr in sorted(pair, key=lambda a: a % 2 == 0)]
+
+
 def activepower_cycles():
-    """A write in every cycle over the inverse checkerboard, so every bit flips, then a read in every cycle."""
+    """A write in every cycle over the inverse checkerboard, then a read in every cycle.
+
+    Every written cell flips, and the word alternates between 0x5555 and 0xAAAA, so every D bit
+    changes before each write. D changes once more into the reads and then holds.
+    """
     words = retention_start(RETENTION_PATTERNS[0])
-    return [Cycle(I)] + [Cycle(W, addr, words[addr], note="write") for addr in RW_READ_ORDER] + \
-        [Cycle(R, addr, note="read") for addr in RW_READ_ORDER]
+    order = activepower_write_order()
+    first, last = words[order[0]], words[order[-1]]
+    return [Cycle(I, data=first ^ 0xFFFF)] + [Cycle(W, addr, words[addr], note="write") for addr in order] + \
+        [Cycle(R, addr, last ^ 0xFFFF, note="read") for addr in RW_READ_ORDER]
 
 
 def five_cycles():

@@ -190,3 +190,7 @@ def test_activepower_writes_flip_every_bit_then_read_back_the_checkerboard():
     assert all(word == (0xAAAA if cycles[i].addr % 2 == 0 else 0x5555) for i, word in words.items())
     kinds = [c.kind for c in cycles]
     assert kinds == ["idle"] + ["write"] * 16 + ["read"] * 16
+    # every D bit changes into each write and into the first read, then D holds
+    data = [c.data for c in cycles]
+    assert all(data[i] ^ data[i - 1] == 0xFFFF for i in range(1, 18))
+    assert len(set(data[17:])) == 1
