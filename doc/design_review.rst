@@ -245,3 +245,9 @@ that covers it. Bench names are those of ``signoff/enkfivetsram.toml``.
      - serious
      - The README gives the hold time of D, and a hold delay on D is needed.
      - dhold prints ``hold_ns`` (design note on the hold time of D).
+   * - D16
+     - Writes changing all 16 D bits take 158.7 uW at tt, as each change switched both
+       latches of a DR flop.
+     - serious
+     - DR is latches, open only before a write once WDRV has fallen.
+     - activepower (design note on write power with the data changing).

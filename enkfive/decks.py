@@ -66,7 +66,7 @@ def leakage():
     outputs = "c_pre_n c_wlreq c_rd c_wr c_we c_sae c_slp " + " ".join(f"c_ar{i}" for i in range(4)) + " " + \
         " ".join(f"c_dr{i}" for i in range(16))
     out.append("\n* controller, inputs at rest, outputs open\n")
-    out.append(f"xctrl clk rst_n cen wen sleep 0 0 0 0 {' '.join(['0'] * 16)} {outputs} vddc 0 sram_ctrl\n")
+    out.append(f"xctrl clk rst_n cen wen sleep 0 0 0 0 {' '.join(['0'] * 16)} 0 {outputs} vddc 0 sram_ctrl\n")
 
     out.append("\n* timing and decode\n")
     out.append("xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vddd 0 delaylines\n")
@@ -223,7 +223,7 @@ def dhold():
     dr = " ".join(f"dr{i}" for i in range(16))
     d = " ".join(f"d{i}" for i in range(16))
     out.append("\n* controller, loaded by its next stages as in the macro\n")
-    out.append(f"xctrl clk rst_n cen wen sleep a0 a1 a2 a3 {d} pre_n wlreq rd wr we sae slp ar0 ar1 ar2 ar3 {dr} vdd 0 sram_ctrl\n")
+    out.append(f"xctrl clk rst_n cen wen sleep a0 a1 a2 a3 {d} wdrv pre_n wlreq rd wr we sae slp ar0 ar1 ar2 ar3 {dr} vdd 0 sram_ctrl\n")
     out.append("xdelay wlreq rd wr we sae slp wlen rph wph wdrv sen kick vdd 0 delaylines\n")
     out.append("xpredec0 ar0 ar1 pa0 pa1 pa2 pa3 vdd 0 predec\nxpredec1 ar2 ar3 pb0 pb1 pb2 pb3 vdd 0 predec\n")
     out.append("xprec pre_n wr 0 vdd prec_n vdd 0 prectl\n")

@@ -1,7 +1,8 @@
 // Cycle controller of the 16x16 SRAM macro. The read and write pulses are CLK through
 // kit clock gates enabled by the sampled request, so each is high for the high phase of
-// CLK and cannot glitch. The write gate also clocks the write data register. The output
-// stage is instantiated cells so that synthesis cannot rebuild it.
+// CLK and cannot glitch. DR is a latch that is open in the low phase before a write and
+// holds from the rising edge to the end of the write drive. The output stage and the DR
+// latches are instantiated cells so that synthesis cannot rebuild them.
 module sram_ctrl (
   input  logic        CLK,
   input  logic        RST_N,
@@ -10,6 +11,7 @@ module sram_ctrl (
   input  logic        SLEEP,
   input  logic [3:0]  A,
   input  logic [15:0] D,
+  input  logic        WDRV,
   output logic        PRE_N,
   output logic        WLREQ,
   output logic        RD,
@@ -48,14 +50,16 @@ module sram_ctrl (
   sg13g2_slgcp_1 read_gate  (.GCLK(read_pulse),  .GATE(read && RST_N),  .CLK(CLK), .SCE(1'b0));
   sg13g2_slgcp_1 write_gate (.GCLK(write_pulse), .GATE(write && RST_N), .CLK(CLK), .SCE(1'b0));
 
-  // write data register
-  // DR samples on the write gate's clock, which lags CLK by the gate delay, so D has to
-  // hold for that long after the rising edge of CLK.
-  always_ff @(posedge write_pulse or negedge RST_N) begin
-    if (!RST_N)
-      DR <= '0;
-    else
-      DR <= D;
+  // write data latch
+  // WDRV, the column write enable from the delay lines, keeps DR closed after CLK falls until
+  // the last write drive has ended, so DR never changes while a column drives its bitline.
+  // Outside writes DR stays closed and D changes switch only the latch input stage.
+  logic dr_gate_n;
+
+  sg13g2_or3_1 dr_gate (.X(dr_gate_n), .A(CLK), .B(WDRV), .C(!(write && RST_N)));
+
+  for (genvar i = 0; i < 16; i++) begin : dr_latch
+    sg13g2_dllrq_1 bit_latch (.Q(DR[i]), .D(D[i]), .GATE_N(dr_gate_n), .RESET_B(RST_N));
   end
 
   // pulse outputs

@@ -2,7 +2,7 @@
 .subckt enkfivetsram CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS RGND
 
 * controller
-xctrl CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PRE_N WLREQ RD WR WE SAE SLP AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 VDD VSS sram_ctrl
+xctrl CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WDRV PRE_N WLREQ RD WR WE SAE SLP AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 VDD VSS sram_ctrl
 
 * timing and decode
 xdelay WLREQ RD WR WE SAE SLP WLEN RPH WPH WDRV SEN KICK VDD VSS delaylines

@@ -41,7 +41,7 @@ enkfivetsram is a 16-word by 16-bit retention SRAM macro for IHP SG13G2, built f
 | VDD, VSS | supply | 1.2 V and ground |
 | RGND | supply | -0.2 V assist rail, through 50 ohm and decoupled on the macro |
 
-A, CEN, WEN and SLEEP are sampled on CLK itself. D is sampled by the write data register on the write clock gate's output, which rises after CLK, so D must be held for 0.47 ns after the rising edge of CLK at ss_cold (0.38 ns at sf_cold and fs_hot, 0.29 ns at tt and 0.20 ns at ff_hot; d_hold row of the dhold bench, signoff sim at each corner, controller's kit cells as schematics, 25 ps steps). A register that drives D from the same clock edge therefore needs a hold delay on D.
+A, CEN, WEN and SLEEP are sampled on CLK itself. D is held by the write data latches, which close a gate delay after the rising edge of CLK, so D must be held for 0.34 ns after the rising edge of CLK at ss_cold (0.30 ns at fs_hot, 0.25 ns at sf_cold, 0.21 ns at tt and 0.17 ns at ff_hot; d_hold row of the dhold bench, signoff sim at each corner, controller's kit cells as schematics, 25 ps steps). A register that drives D from the same clock edge therefore needs a hold delay on D.
 
 Q is the sense stage's output with no buffer (two series 0.15 um PMOS pull it up). The access figures below are for one 1/0.5 um inverter input on each Q, so a larger load slows access and needs a buffer.
 
@@ -65,9 +65,9 @@ Leaf cells are xschem schematics and the assemblies are SPICE. Besides the block
 | column | WL0..15 VL1_0..15 VL2_0..15 PRE_N WE D SAE Q VDD VSS | 15 |
 | colslice | WL0..15 VL1_0..15 VL2_0..15 SEL_N0 RPH WPH SLP KICK VS VDX RGX VDG PRE_N WE D SAE Q VDD VSS RGND | 1, drawn |
 | enkfivetsram | CLK RST_N CEN WEN SLEEP A0..3 D0..15 Q0..15 VDD VSS RGND | top |
-| sram_ctrl | CLK RST_N CEN WEN SLEEP A0..3 D0..15 PRE_N WLREQ RD WR WE SAE SLP AR0..3 DR0..15 VDD VSS | 1 |
+| sram_ctrl | CLK RST_N CEN WEN SLEEP A0..3 D0..15 WDRV PRE_N WLREQ RD WR WE SAE SLP AR0..3 DR0..15 VDD VSS | 1 |
 
-The controller's read and write pulses are CLK through two kit clock gates (sg13g2_slgcp_1) enabled by the sampled request, and the write gate also clocks the write data register DR. In the macro, delaylines gates the controller's SAE with WLEN into SEN for the sense latches, and its WDRV drives the WE input of every colio, so that the bitlines stay precharged through write phase one. The columns' PRE_N is prectl's PREC_N.
+The controller's read and write pulses are CLK through two kit clock gates (sg13g2_slgcp_1) enabled by the sampled request. DR is 16 latches (sg13g2_dllrq_1) that open in the low phase before a write, once WDRV of the last write has fallen, and close at the rising edge of CLK. Outside that window a change of D switches only the latch input stages (design note on write power with the data changing). In the macro, delaylines gates the controller's SAE with WLEN into SEN for the sense latches, and its WDRV drives the WE input of every colio, so that the bitlines stay precharged through write phase one. The columns' PRE_N is prectl's PREC_N.
 
 The column slice (column 0 with the row 0 source driver) is drawn by `layout/colslice.tcl` in Magic (`make layout`), and every macro bench simulates its extracted netlist. signoff/colslice.toml checks its DRC, LVS and read access on its own (design note on the slice layout).
 
@@ -80,7 +80,7 @@ Figures of the CI run of commit 2d243ff (`.ci/run` on a clean clone with an empt
 | Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
 | Retention, checkerboard and inverse over 1 us of standby, the rows 70 to 120 mV above the DC clamp at tt after the start from uic (retention.errors) | 0 bits | 0 | all five corners | retention |
 | Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 105.8 uW | tt | rw |
-| Active power at 50 MHz, a write in every cycle, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 148.4 uW | tt | activepower |
+| Active power at 50 MHz, a write in every cycle with every D bit changing, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 144.3 uW | tt | activepower |
 | Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower |
 | Read access, WLEN to Q, last crossing, rows 0 and 15, Q loaded by one 1/0.5 um inverter input (access.access_ns) | 4 ns | 2.374 ns (1.391 ns at ff_hot) | fs_hot | access |
 | VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -31.12 mV | ff_hot | access |
@@ -98,7 +98,7 @@ Figures of the CI run of commit 2d243ff (`.ci/run` on a clean clone with an empt
 | Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.33% | tt | entry |
 | Power-up faults (powerup.faults) | 0 nodes | 0 at tt, ss_cold and fs_hot; the deck stops at ff_hot and sf_cold (pending) | ff_hot, sf_cold | powerup |
 | Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 46.9% at tt, 34.4% at fs_hot, 16.1% at ss_cold, not met (pending). Every standby entry before VR has settled after power-up misses, not only the first | tt | powerup |
-| Least hold time of D after the rising edge of CLK (dhold.hold_ns) | reported | 0.471 ns (0.287 ns at tt) | ss_cold | dhold |
+| Least hold time of D after the rising edge of CLK (dhold.hold_ns) | reported | 0.344 ns (0.210 ns at tt) | ss_cold | dhold |
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.743 uA | ss_cold | junction |
 | Slice read access, WL to Q, Q loaded by one 1/0.5 um inverter input (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 

@@ -59,3 +59,5 @@ Three changes take the write figure under the limit without touching a drawn lea
 The clock gates remove about 9 uW of flop clocking from every access. The group gates cut the switched WPH load from 16 row driver inputs with their drawn wiring and 30 fF of wire along the rows to 4 inputs and an 8 fF group wire, plus the gate inputs and 10 fF of wire to them. The WPH path keeps four stages from the chain tap to the row (NAND2 and inverter in the delay lines, NAND2 and inverter in wphgate), as many as the NAND2 and three-inverter taper had. RPH still drives all 16 rows from one stage, because the read figure meets the limit and RPH sets the start of the read assist.
 
 The clock gates start the access pulses up to 0.2 ns earlier than the toggle flops did (activepower at tt), and both gates are held off while RST_N is low.
+
+This write figure comes from a write order that changes the word in only 10 of its 15 steps. With every D bit changing before every write it was 158.7 uW, which the write data latches brought under the limit (design note on write power with the data changing).
