@@ -280,6 +280,19 @@ RETENTION_SETTLE_NS = 60.0
 GRID_NS = 0.5
 
 
+def powerup_grid(cycles, period=PERIOD_NS, first=FIRST_EDGE_NS):
+    """Windows of the step grid: from just before the write, the entry and the exit into each access."""
+    edges = schedule(cycles, period, first)
+    return [(t - POWERUP_GRID_LEAD_NS, t + POWERUP_GRID_SPAN_NS) for t, c in zip(edges, cycles)
+            if c.kind != "idle" or c.sleep]
+
+
+# NaN stops came 2 to 6 ns after these edges with 200 ps steps
+POWERUP_GRID_LEAD_NS = 0.5
+POWERUP_GRID_SPAN_NS = 8.0
+POWERUP_GRID_NS = 0.05
+
+
 def access_start(word):
     """Row 0 holds word and every other row its complement."""
     return {row: word if row == 0 else word ^ 0xFFFF for row in range(16)}
@@ -333,8 +346,8 @@ SEQUENCES = {"rw": [(rw_cycles(), None, None)], "cycles5": [(five_cycles(), None
 # benches whose columns are all extracted layouts
 DRAWN = {"activepower"}
 TIMES = {"powerup": (POWERUP_FIRST_NS, POWERUP_RESET_NS)}
-# step grids of the decks whose holds take long steps
-GRIDS = {"retention": retention_grid}
+# step grids: windows and spacing
+GRIDS = {"retention": (retention_grid, GRID_NS), "powerup": (powerup_grid, POWERUP_GRID_NS)}
 
 
 def part_name(bench, part):
@@ -359,8 +372,9 @@ def main(argv=None):
                 (out / f"{name}.expect").write_text(expect_text(cycles, first=first, preload=start))
         if bench in GRIDS:
             # the parts share one timing, so the first part's cycles place the grid
-            grid = GRIDS[bench](parts[0][0], first=first)
-            (out / f"{bench}_grid.spice").write_text(grid_text(grid, GRID_NS, f"{bench}_grid"))
+            windows, spacing = GRIDS[bench]
+            grid = windows(parts[0][0], first=first)
+            (out / f"{bench}_grid.spice").write_text(grid_text(grid, spacing, f"{bench}_grid"))
 
 
 if __name__ == "__main__":

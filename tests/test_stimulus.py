@@ -159,6 +159,15 @@ def test_bad_grid_fails():
             stimulus.grid_text(windows, spacing, "g")
 
 
+def test_powerup_grid_covers_the_write_the_entry_and_the_exit():
+    cycles = stimulus.powerup_cycles()
+    edges = stimulus.schedule(cycles, first=stimulus.POWERUP_FIRST_NS)
+    windows = stimulus.powerup_grid(cycles, first=stimulus.POWERUP_FIRST_NS)
+    assert [a for a, _ in windows] == [edges[1] - 0.5, edges[2] - 0.5, edges[3] - 0.5]
+    assert [b for _, b in windows] == [edges[1] + 8.0, edges[2] + 8.0, edges[3] + 8.0]
+    assert cycles[1].kind == "write" and cycles[2].sleep and cycles[3].kind == "read"
+
+
 def test_retention_grid_skips_the_hold_only():
     cycles = stimulus.retention_cycles()
     edges = stimulus.schedule(cycles)

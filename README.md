@@ -96,13 +96,13 @@ Figures of the CI run of commit 2d243ff (`.ci/run` on a clean clone with an empt
 | VL2 at WL rise in the exit read (standby.vl2_exit_wl_mv) | 30 mV | 1.44 mV | ff_hot | standby |
 | Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 5.85% | tt | entry, `make entry-mc` on the circuits of commit 87de60a, outside CI |
 | Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.33% | tt | entry |
-| Power-up faults (powerup.faults) | 0 nodes | 0 at tt, ss_cold and fs_hot; the deck stops at ff_hot and sf_cold (pending) | ff_hot, sf_cold | powerup |
-| Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 46.9% at tt, 34.4% at fs_hot, 16.1% at ss_cold, not met (pending). Every standby entry before VR has settled after power-up misses, not only the first | tt | powerup |
+| Power-up faults (powerup.faults) | 0 nodes | 0 at all five corners | all five corners | powerup |
+| Standby entry after the ramp (powerup.entry_dev_pct) | 10% | 46.9% at tt, 38.9% at ff_hot, 37.9% at sf_cold, 34.4% at fs_hot, 16.1% at ss_cold, not met (pending). Every standby entry before VR has settled after power-up misses, not only the first | tt | powerup |
 | Least hold time of D after the rising edge of CLK (dhold.hold_ns) | reported | 0.344 ns (0.210 ns at tt) | ss_cold | dhold |
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.743 uA | ss_cold | junction |
 | Slice read access, WL to Q, Q loaded by one 1/0.5 um inverter input (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 
-The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 51,597 CPU-seconds in that run against the 12,000 allotted, and the whole of `.ci/run` 116.6 minutes on 8 cores (design note on bench CPU time). The NaN stops of powerup are in the design note on the time step at RGND.
+The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 51,597 CPU-seconds in that run against the 12,000 allotted, and the whole of `.ci/run` 116.6 minutes on 8 cores (design note on bench CPU time). powerup bounds its step to 50 ps through the write, the entry and the exit, where it stopped with NaN before (design note on the time step at RGND).
 
 ## Sign-off
 

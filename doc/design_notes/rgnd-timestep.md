@@ -81,6 +81,18 @@ The trial circuit with the same bound ran through at all five as well. rw at tt 
 
 With the access pulses from clock gates and WPH gated per group of rows, standby stopped at ss_cold at 33.3 ns, in write phase one of its first write, with the 200 ps bound (signoff sim). A scratch copy of that run folder with a 100 ps bound, and nothing else changed, ran to the end with 0 errors, entry 2.63% and exit read 7.83 ns. standby now bounds its step to 100 ps like rw.
 
+## The step grid in powerup
+
+With the write data latches in the controller (design note on write power with the data changing), powerup stopped at ss_cold, ff_hot, sf_cold and fs_hot, 2.9 ns after the write edge at ss_cold and 2.4 to 5.8 ns after the entry edge at the other three (signoff sim). The old controller ran ss_cold and fs_hot through on the same machine. powerup now takes a timing grid (benches/stim/powerup_grid.spice, corners every 50 ps from 0.5 ns before to 8 ns after the write, the entry and the exit edge, driving only its own resistor), and runs through at every corner:
+
+| powerup, 50 ps grid, schematic with the extracted slice | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| faults | 0 | 0 | 0 | 0 | 0 |
+| entry after the ramp | 46.9% | 16.1% | 38.9% | 37.9% | 34.4% |
+| time points | 4,277 | 4,260 | 4,292 | 4,273 | 4,246 |
+
+Runs: scratch copies of the signoff sim run folders with the grid and nothing else changed, ten runs at once on 8 cores. Without the grid the deck takes about 2,300 time points. A 20 ps grid in the write and entry windows alone ran ss_cold, sf_cold and fs_hot through and stopped tt and ff_hot 2 to 3 ns after the exit edge, so the exit has its window too. As with the bounds above, this is a setting under which these trajectories run through, not a cure of the stack's charge.
+
 ## Earlier trials
 
 A 432-device bias stack of 0.15 by 10 um devices removed two scratch stops but not the CI stops, and made a write_margin sample take 208 CPU-seconds instead of 21; it was taken out again. A series resistor in the RGND decoupling and 1 ohm per block to RGND left the stop in place.
