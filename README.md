@@ -41,7 +41,7 @@ enkfivetsram is a 16-word by 16-bit retention SRAM macro for IHP SG13G2, built f
 | VDD, VSS | supply | 1.2 V and ground |
 | RGND | supply | -0.2 V assist rail, through 50 ohm and decoupled on the macro |
 
-A, CEN, WEN and SLEEP are sampled on CLK itself. D is held by the write data latches, which close a gate delay after the rising edge of CLK, so D must be held for 0.34 ns after the rising edge of CLK at ss_cold (0.30 ns at fs_hot, 0.25 ns at sf_cold, 0.21 ns at tt and 0.17 ns at ff_hot; d_hold row of the dhold bench, signoff sim at each corner, controller's kit cells as schematics, 25 ps steps). A register that drives D from the same clock edge therefore needs a hold delay on D.
+A, CEN, WEN and SLEEP are sampled on CLK itself. D is held by the write data latches, which close a gate delay after the rising edge of CLK, so D must be held for 0.34 ns after the rising edge of CLK at ss_cold (0.30 ns at fs_hot, 0.25 ns at sf_cold, 0.21 ns at tt and 0.17 ns at ff_hot; d_hold row of the dhold bench, CI run of commit a360d09, controller's kit cells as schematics, 25 ps steps). A register that drives D from the same clock edge therefore needs a hold delay on D.
 
 Q is the sense stage's output with no buffer (two series 0.15 um PMOS pull it up). The access figures below are for one 1/0.5 um inverter input on each Q, so a larger load slows access and needs a buffer.
 
@@ -73,27 +73,27 @@ The column slice (column 0 with the row 0 source driver) is drawn by `layout/col
 
 ## Results
 
-Figures of the CI run of commit 2d243ff (`.ci/run` on a clean clone with an empty HOME; `signoff run` on each configuration, enkfivetsram as the schematic with the extracted column slice at five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
+Figures of the CI run of commit a360d09 (`.ci/run` on a clean clone with an empty HOME; `signoff run` on each configuration, enkfivetsram as the schematic with the extracted column slice at five corners), except where a row names another run. signoff/pending lists what is not met, not measured or not built.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
 | Write and read back a distinct word at every address, scrambled order (rw.errors) | 0 bits | 0 | all five corners | rw |
 | Retention, checkerboard and inverse over 1 us of standby, the rows 70 to 120 mV above the DC clamp at tt after the start from uic (retention.errors) | 0 bits | 0 | all five corners | retention |
-| Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 105.8 uW | tt | rw |
+| Active power at 50 MHz, reads and writes, rows and columns 1 to 15 as schematics (rw.power_uw) | 150 uW | 102.0 uW | tt | rw |
 | Active power at 50 MHz, a write in every cycle with every D bit changing, every column and row driver drawn (activepower.write_power_uw) | 150 uW | 144.3 uW | tt | activepower |
-| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.3 uW | tt | activepower |
-| Read access, WLEN to Q, last crossing, rows 0 and 15, Q loaded by one 1/0.5 um inverter input (access.access_ns) | 4 ns | 2.374 ns (1.391 ns at ff_hot) | fs_hot | access |
-| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -31.12 mV | ff_hot | access |
-| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.48 mV | ff_hot | access |
+| Active power at 50 MHz, a read in every cycle, every column and row driver drawn (activepower.read_power_uw) | 150 uW | 129.5 uW | tt | activepower |
+| Read access, WLEN to Q, last crossing, rows 0 and 15, Q loaded by one 1/0.5 um inverter input (access.access_ns) | 4 ns | 2.373 ns (1.395 ns at ff_hot) | fs_hot | access |
+| VL1 in read phase one (access.vl1_p1_peak_mv) | 0 mV | -30.89 mV | ff_hot | access |
+| VL1 in read phase two (access.vl1_p2_peak_mv) | 30 mV | 0.46 mV | ff_hot | access |
 | Precharge on while a WL is above 10% (access.precharge_wl_overlap_ns) | 0 ns | 0 ns | all five corners | access |
 | Write-1 margin, mean - 3 sigma of 40, the held cell a 17th column of the row (write_margin.margin_mv) | 50 mV | 93.7 mV | ss_cold | write_margin |
 | Phase-two read SNM, mean - 3 sigma of 40 (read_snm.snm_mv) | 50 mV | 132.7 mV | ff_hot | read_snm |
 | Hold SNM at the DC standby level, mean - 3 sigma of 40 (hold_snm.snm_mv) | 50 mV | 353.0 mV | tt | hold_snm |
 | Standby current per bit, the column slice with its row driver and a sixteenth of srcref, over 16 bits (leakage.leak_pa_per_bit) | 400 pA | 385.9 pA | ff_hot | leakage |
-| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 3172.6 pA, 2194 pA of it the controller and 312 pA the delay lines | ff_hot | leakage |
-| Standby entry once VR has settled after power-up, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 7.26% (3.21% at sf_cold, at most 2.63% at the other three) | tt | standby |
+| Whole macro's standby current per bit (leakage.macro_pa_per_bit) | reported | 2922.6 pA, 1944 pA of it the controller and 312 pA the delay lines | ff_hot | leakage |
+| Standby entry once VR has settled after power-up, distance from the DC level 20 ns after entry (standby.entry_dev_pct) | 10% | 7.25% (3.14% at sf_cold, at most 2.65% at the other three) | tt | standby |
 | Standby exit, first correct read, Q loaded by one 1/0.5 um inverter input (standby.exit_read_ns) | 10 ns | 7.83 ns | ss_cold | standby |
-| VL2 at WL rise in the exit read (standby.vl2_exit_wl_mv) | 30 mV | 1.44 mV | ff_hot | standby |
+| VL2 at WL rise in the exit read (standby.vl2_exit_wl_mv) | 30 mV | 1.43 mV | ff_hot | standby |
 | Standby entry with mismatch, mean + 3 sigma of 40 (entry.entry_dev_pct) | 10% | 5.85% | tt | entry, `make entry-mc` on the circuits of commit 87de60a, outside CI |
 | Standby entry, nominal (entry.entry_dev_pct) | 10% | 0.33% | tt | entry |
 | Power-up faults (powerup.faults) | 0 nodes | 0 at all five corners | all five corners | powerup |
@@ -102,7 +102,7 @@ Figures of the CI run of commit 2d243ff (`.ci/run` on a clean clone with an empt
 | Forward source-junction current of a row (junction.row_fwd_ua) | reported | 0.743 uA | ss_cold | junction |
 | Slice read access, WL to Q, Q loaded by one 1/0.5 um inverter input (slice_read.access_ns) | 4 ns | 2.014 ns | fs_hot | colslice (extracted slice alone) |
 
-The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 51,597 CPU-seconds in that run against the 12,000 allotted, and the whole of `.ci/run` 116.6 minutes on 8 cores (design note on bench CPU time). powerup bounds its step to 50 ps through the write, the entry and the exit, where it stopped with NaN before (design note on the time step at RGND).
+The planted faults kick_chain_short (enkfivetsram) and rowsrc_missing_via (colslice) were both caught in that run. The simulations took 27,680 CPU-seconds in that run against the 12,000 allotted, and the whole of `.ci/run` 60.7 minutes on 8 cores (design note on bench CPU time). powerup bounds its step to 50 ps through the write, the entry and the exit, where it stopped with NaN before (design note on the time step at RGND).
 
 ## Sign-off
 

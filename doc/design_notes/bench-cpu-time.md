@@ -230,3 +230,31 @@ A trial not kept: standby started from uic with srcref's bias stack, VR and VS a
 | Total, without the planted faults | | 12,000 | 46,360 | 51,597 |
 
 rw and retention ran the same decks in both runs and took 22% and 24% longer in this one, so the machine ran slower; against rw in the same run, write_margin fell from 65% to 41% of it and read_snm from 32% to 27%. The standby runs started 84 minutes after the first run and the one at tt ended 29 minutes later, the last of the run: its operating point again went through dynamic and true gmin stepping and source stepping, which all failed, before ngspice's transient operating point converged. Going straight to that fallback (`.option gminsteps=0 srcsteps=0` in scratch copies of the tt, ss_cold and ff_hot run folders) was no cheaper: the macro's transient operating point ran 14 minutes at each corner without ending and was stopped, and the option also reached the standby array's part, whose operating point then failed. The sum stays 4.3 times the 12,000 (pending ci_cpu).
+
+## CI run of commit a360d09
+
+`.ci/run` on a clean clone with an empty HOME ran 60.7 minutes on 8 cores (user time 444 minutes), with the three configurations at once and nothing beside it: SIGNOFF PASS for activepower and colslice, SIGNOFF OPEN for enkfivetsram. The machine was about twice as fast as in the run of commit 2d243ff (write_margin, read_snm and hold_snm, whose decks did not change, took 0.45 to 0.49 of their time there), so the two runs are compared by the side-by-side runs below rather than by their sums.
+
+| Bench | CI of 2d243ff (CPU-s) | CI of a360d09 (CPU-s) |
+|---|---|---|
+| rw | 13,113 | 7,404 |
+| retention | 14,077 | 7,326 |
+| standby | 5,843 | 2,787 |
+| write_margin | 5,428 | 2,662 |
+| powerup | 2,464 | 2,015 |
+| access | 3,081 | 1,763 |
+| read_snm | 3,513 | 1,596 |
+| activepower | 2,479 | 1,394 |
+| dhold | 822 | 377 |
+| hold_snm, entry, leakage, junction, slice_read | 692 | 357 |
+| Total, without the planted faults | 51,597 | 27,680 |
+
+The write data latches and powerup's step grid came between the two. Runs of commit 56358c3 and of this commit side by side at tt (signoff sim, six runs at once on 8 cores) give their cost:
+
+| Bench at tt | 56358c3 | a360d09 |
+|---|---|---|
+| rw, elapsed (time points) | 1,314 s (11,566) | 1,227 s (11,530) |
+| access, both parts | 365 s | 335 s |
+| powerup | 285 s (2,317) | 390 s (4,277) |
+
+The controller lost about 190 transistors with the latches, which took 7% off rw and 8% off access, and powerup's grid adds about 100 s per corner. The sum stays 2.3 times the 12,000 (pending ci_cpu).
