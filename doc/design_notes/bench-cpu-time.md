@@ -246,7 +246,7 @@ rw and retention ran the same decks in both runs and took 22% and 24% longer in 
 | read_snm | 3,513 | 1,596 |
 | activepower | 2,479 | 1,394 |
 | dhold | 822 | 377 |
-| hold_snm, entry, leakage, junction, slice_read | 692 | 357 |
+| hold_snm, entry, leakage, junction, slice_read | 777 | 357 |
 | Total, without the planted faults | 51,597 | 27,680 |
 
 The write data latches and powerup's step grid came between the two. Runs of commit 56358c3 and of this commit side by side at tt (signoff sim, six runs at once on 8 cores) give their cost:
