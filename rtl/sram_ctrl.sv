@@ -1,7 +1,7 @@
 // Cycle controller of the 16x16 SRAM macro. The read and write pulses are CLK through
 // kit clock gates enabled by the sampled request, so each is high for the high phase of
-// CLK and cannot glitch. DR is a latch that is open in the low phase before a write and
-// holds from the rising edge to the end of the write drive. The output stage and the DR
+// CLK and cannot glitch. The DR latches are open in the low phase before a write and
+// hold from the rising edge to the end of the write drive. The output stage and the DR
 // latches are instantiated cells so that synthesis cannot rebuild them.
 module sram_ctrl (
   input  logic        CLK,

@@ -235,19 +235,19 @@ rw and retention ran the same decks in both runs and took 22% and 24% longer in 
 
 `.ci/run` on a clean clone with an empty HOME ran 60.7 minutes on 8 cores (user time 444 minutes), with the three configurations at once and nothing beside it: SIGNOFF PASS for activepower and colslice, SIGNOFF OPEN for enkfivetsram. The machine was about twice as fast as in the run of commit 2d243ff (write_margin, read_snm and hold_snm, whose decks did not change, took 0.45 to 0.49 of their time there), so the two runs are compared by the side-by-side runs below rather than by their sums.
 
-| Bench | CI of 2d243ff (CPU-s) | CI of a360d09 (CPU-s) |
-|---|---|---|
-| rw | 13,113 | 7,404 |
-| retention | 14,077 | 7,326 |
-| standby | 5,843 | 2,787 |
-| write_margin | 5,428 | 2,662 |
-| powerup | 2,464 | 2,015 |
-| access | 3,081 | 1,763 |
-| read_snm | 3,513 | 1,596 |
-| activepower | 2,479 | 1,394 |
-| dhold | 822 | 377 |
-| hold_snm, entry, leakage, junction, slice_read | 777 | 357 |
-| Total, without the planted faults | 51,597 | 27,680 |
+| Bench | Runs | Allotment (CPU-s) | CI of 2d243ff (CPU-s) | CI of a360d09 (CPU-s) |
+|---|---|---|---|---|
+| rw | 5 | 1,300 | 13,113 | 7,404 |
+| retention | 5 | 1,300 | 14,077 | 7,326 |
+| standby | 5 | 1,300 | 5,843 | 2,787 |
+| write_margin | 200 | 900 | 5,428 | 2,662 |
+| powerup | 5 | 1,300 | 2,464 | 2,015 |
+| access | 5 | 1,300 | 3,081 | 1,763 |
+| read_snm | 200 | 900 | 3,513 | 1,596 |
+| activepower | 1 | (none set) | 2,479 | 1,394 |
+| dhold | 5 | (none set) | 822 | 377 |
+| hold_snm, entry, leakage, junction, slice_read | 52 | 1,900 | 777 | 357 |
+| Total, without the planted faults | | 12,000 | 51,597 | 27,680 |
 
 The write data latches and powerup's step grid came between the two. Runs of commit 56358c3 and of this commit side by side at tt (signoff sim, six runs at once on 8 cores) give their cost:
 

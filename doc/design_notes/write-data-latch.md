@@ -30,12 +30,7 @@ DR is now 16 latches (sg13g2_dllrq_1) that are transparent while GATE_N is low, 
 | activepower read | 129.5 uW | 129.5 uW | activepower, signoff sim at tt |
 | rw, mixed reads and writes | 105.8 uW | 102.0 uW | rw, signoff sim at tt |
 
-The CI run of commit a360d09 gave the same latch figures, with 0 errors in rw and retention at all five corners. The latches close from CLK through one gate rather than through the write clock gate, so the hold time of D is shorter at every corner (dhold, signoff sim at each corner and the CI run of commit a360d09, schematic).
-
-| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| D hold, flops (ns) | 0.287 | 0.471 | 0.195 | 0.385 | 0.375 |
-| D hold, latches (ns) | 0.210 | 0.344 | 0.166 | 0.251 | 0.299 |
+The CI run of commit a360d09 gave the same latch figures, with 0 errors in rw and retention at all five corners. The latches close from CLK through one gate rather than through the write clock gate, so the hold time of D is shorter at every corner (design note on the hold time of D).
 
 ## Tried first
 
